@@ -1,0 +1,7 @@
+* unparsable line case for tests/test_meas_stress.py
+xdut in out core
+.subckt core a b
+XM1 b a 0 0 sky130_fd_pr__nfet_01v8 w=1
+1rbad a b 1k
+.ends
+.end
