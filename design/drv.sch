@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 C {devices/ipin.sym} -300 0 0 0 {name=p1 lab=RFIN}
-C {devices/ipin.sym} -300 30 0 0 {name=p2 lab=VB}
-C {devices/opin.sym} -300 60 0 0 {name=p3 lab=RFO}
+C {devices/opin.sym} -300 30 0 0 {name=p2 lab=RFO}
+C {devices/ipin.sym} -300 60 0 0 {name=p3 lab=VB}
 C {devices/iopin.sym} -300 90 0 0 {name=p4 lab=VDD}
 C {devices/iopin.sym} -300 120 0 0 {name=p5 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=C1 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
@@ -64,3 +64,4 @@ C {devices/capa.sym} 1460 440 0 0 {name=C6 m=1 value=10f footprint=1206 device="
 C {devices/lab_pin.sym} 1460 410 0 1 {name=l28 sig_type=std_logic lab=DD}
 C {devices/lab_pin.sym} 1460 470 0 1 {name=l29 sig_type=std_logic lab=VSS}
 T {wire load estimate, drain to inductor} 1520 380 0 0 0.2 0.2 {}
+C {devices/code.sym} -300 -400 0 0 {name=s1 only_toplevel=false value=".include design/ind.spice"}

@@ -11,12 +11,12 @@ B 4 -100 -10 100 70 {}
 L 4 -120 10 -100 10 {}
 B 5 -122.5 7.5 -117.5 12.5 {name=RFIN dir=in}
 T {RFIN} -95 4 0 0 0.2 0.2 {}
-L 4 -120 30 -100 30 {}
-B 5 -122.5 27.5 -117.5 32.5 {name=VB dir=in}
-T {VB} -95 24 0 0 0.2 0.2 {}
 L 4 100 10 120 10 {}
 B 5 117.5 7.5 122.5 12.5 {name=RFO dir=out}
 T {RFO} 95 4 0 1 0.2 0.2 {}
+L 4 -120 30 -100 30 {}
+B 5 -122.5 27.5 -117.5 32.5 {name=VB dir=in}
+T {VB} -95 24 0 0 0.2 0.2 {}
 L 4 100 30 120 30 {}
 B 5 117.5 27.5 122.5 32.5 {name=VDD dir=inout}
 T {VDD} 95 24 0 1 0.2 0.2 {}

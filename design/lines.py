@@ -12,15 +12,16 @@ from pathlib import Path
 
 # planned geometry (um)
 SEGMENT_PITCH = 22.0
-FINGER_WIDTH = 2.0
-FINGERS = 20
+FINGER_WIDTH = 4.0
+FINGERS = 10
 GATE_LENGTH = 0.15
-LEAD_LENGTH = 40.0
+LEAD_LENGTH = 20.0
+LEAD_WIDTH = 20.0
 
 LINES = {
     # name: (metal, sheet parameter, width, area aF/um2, fringe aF/um, thickness)
-    "gate": ("met3", "sw_sky130_fd_pr__res_generic_m3_rs", 6.0, 12.37, 40.99, 0.845),
-    "drain": ("met4", "sw_sky130_fd_pr__res_generic_m4_rs", 10.0, 8.42, 36.68, 0.845),
+    "gate": ("met3", "sw_sky130_fd_pr__res_generic_m3_rs", 10.0, 12.37, 40.99, 0.845),
+    "drain": ("met4", "sw_sky130_fd_pr__res_generic_m4_rs", 16.0, 8.42, 36.68, 0.845),
 }
 
 SECTIONS = {
@@ -42,8 +43,9 @@ def capacitance(length, width, area, fringe):
     return (area * length * width + fringe * 2 * (length + width)) * 1e-18
 
 
-def section(name, kind, length):
-    metal, sheet, width, area, fringe, thickness = LINES[kind]
+def section(name, kind, length, width=None):
+    metal, sheet, line_width, area, fringe, thickness = LINES[kind]
+    width = width or line_width
     squares = length / width
     inductance = bar_inductance(length, width, thickness)
     half_c = capacitance(length, width, area, fringe) / 2
@@ -79,7 +81,8 @@ def main(path):
     ]
     for kind in LINES:
         for suffix, length in SECTIONS.items():
-            parts.append(section(f"{kind}_{suffix}", kind, length))
+            width = LEAD_WIDTH if suffix == "conn" else None
+            parts.append(section(f"{kind}_{suffix}", kind, length, width))
     parts.append(finger())
     Path(path).write_text("\n".join(parts))
 

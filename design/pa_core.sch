@@ -20,31 +20,31 @@ C {devices/ipin.sym} -300 360 0 0 {name=p13 lab=G13}
 C {devices/ipin.sym} -300 390 0 0 {name=p14 lab=G14}
 C {devices/ipin.sym} -300 420 0 0 {name=p15 lab=G15}
 C {devices/ipin.sym} -300 450 0 0 {name=p16 lab=G16}
-C {devices/ipin.sym} -300 480 0 0 {name=p17 lab=VCAS}
-C {devices/iopin.sym} -300 510 0 0 {name=p18 lab=D1}
-C {devices/iopin.sym} -300 540 0 0 {name=p19 lab=D2}
-C {devices/iopin.sym} -300 570 0 0 {name=p20 lab=D3}
-C {devices/iopin.sym} -300 600 0 0 {name=p21 lab=D4}
-C {devices/iopin.sym} -300 630 0 0 {name=p22 lab=D5}
-C {devices/iopin.sym} -300 660 0 0 {name=p23 lab=D6}
-C {devices/iopin.sym} -300 690 0 0 {name=p24 lab=D7}
-C {devices/iopin.sym} -300 720 0 0 {name=p25 lab=D8}
-C {devices/iopin.sym} -300 750 0 0 {name=p26 lab=D9}
-C {devices/iopin.sym} -300 780 0 0 {name=p27 lab=D10}
-C {devices/iopin.sym} -300 810 0 0 {name=p28 lab=D11}
-C {devices/iopin.sym} -300 840 0 0 {name=p29 lab=D12}
-C {devices/iopin.sym} -300 870 0 0 {name=p30 lab=D13}
-C {devices/iopin.sym} -300 900 0 0 {name=p31 lab=D14}
-C {devices/iopin.sym} -300 930 0 0 {name=p32 lab=D15}
-C {devices/iopin.sym} -300 960 0 0 {name=p33 lab=D16}
+C {devices/iopin.sym} -300 480 0 0 {name=p17 lab=D1}
+C {devices/iopin.sym} -300 510 0 0 {name=p18 lab=D2}
+C {devices/iopin.sym} -300 540 0 0 {name=p19 lab=D3}
+C {devices/iopin.sym} -300 570 0 0 {name=p20 lab=D4}
+C {devices/iopin.sym} -300 600 0 0 {name=p21 lab=D5}
+C {devices/iopin.sym} -300 630 0 0 {name=p22 lab=D6}
+C {devices/iopin.sym} -300 660 0 0 {name=p23 lab=D7}
+C {devices/iopin.sym} -300 690 0 0 {name=p24 lab=D8}
+C {devices/iopin.sym} -300 720 0 0 {name=p25 lab=D9}
+C {devices/iopin.sym} -300 750 0 0 {name=p26 lab=D10}
+C {devices/iopin.sym} -300 780 0 0 {name=p27 lab=D11}
+C {devices/iopin.sym} -300 810 0 0 {name=p28 lab=D12}
+C {devices/iopin.sym} -300 840 0 0 {name=p29 lab=D13}
+C {devices/iopin.sym} -300 870 0 0 {name=p30 lab=D14}
+C {devices/iopin.sym} -300 900 0 0 {name=p31 lab=D15}
+C {devices/iopin.sym} -300 930 0 0 {name=p32 lab=D16}
+C {devices/ipin.sym} -300 960 0 0 {name=p33 lab=VCAS}
 C {devices/iopin.sym} -300 990 0 0 {name=p34 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MN1 W=40 L=0.15 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MN1 W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 -30 0 1 {name=l1 sig_type=std_logic lab=M1}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=G1}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {common-source device, 40 um carries 3 mA peak per segment near saturation} 260 -60 0 0 0.2 0.2 {}
+T {common-source device, 40 um carries 3 mA peak per segment near saturation; 4 um fingers keep the feed small against the finger resistance} 260 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 0 0 0 {name=MC1 W=128 L=0.5 nf=32 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 640 -30 0 1 {name=l5 sig_type=std_logic lab=D1}
@@ -56,7 +56,7 @@ C {devices/capa.sym} 1040 0 0 0 {name=CW1 m=1 value=3f footprint=1206 device="ce
 C {devices/lab_pin.sym} 1040 -30 0 1 {name=l9 sig_type=std_logic lab=M1}
 C {devices/lab_pin.sym} 1040 30 0 1 {name=l10 sig_type=std_logic lab=VSS}
 T {wire load estimate, thin drain to cascode source} 1100 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 0 0 0 {name=MN2 W=40 L=0.15 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1460 0 0 0 {name=MN2 W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1480 -30 0 1 {name=l11 sig_type=std_logic lab=M2}
 C {devices/lab_pin.sym} 1440 0 0 0 {name=l12 sig_type=std_logic lab=G2}
@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 1900 0 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 2300 0 0 0 {name=CW2 m=1 value=3f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 2300 -30 0 1 {name=l19 sig_type=std_logic lab=M2}
 C {devices/lab_pin.sym} 2300 30 0 1 {name=l20 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 220 0 0 {name=MN3 W=40 L=0.15 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 200 220 0 0 {name=MN3 W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 190 0 1 {name=l21 sig_type=std_logic lab=M3}
 C {devices/lab_pin.sym} 180 220 0 0 {name=l22 sig_type=std_logic lab=G3}
@@ -86,7 +86,7 @@ C {devices/lab_pin.sym} 640 220 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 1040 220 0 0 {name=CW3 m=1 value=3f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1040 190 0 1 {name=l29 sig_type=std_logic lab=M3}
 C {devices/lab_pin.sym} 1040 250 0 1 {name=l30 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 220 0 0 {name=MN4 W=40 L=0.15 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1460 220 0 0 {name=MN4 W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1480 190 0 1 {name=l31 sig_type=std_logic lab=M4}
 C {devices/lab_pin.sym} 1440 220 0 0 {name=l32 sig_type=std_logic lab=G4}
@@ -101,7 +101,7 @@ C {devices/lab_pin.sym} 1900 220 0 1 {name=l38 sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 2300 220 0 0 {name=CW4 m=1 value=3f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 2300 190 0 1 {name=l39 sig_type=std_logic lab=M4}
 C {devices/lab_pin.sym} 2300 250 0 1 {name=l40 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 440 0 0 {name=MN5 W=40 L=0.15 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 200 440 0 0 {name=MN5 W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 410 0 1 {name=l41 sig_type=std_logic lab=M5}
 C {devices/lab_pin.sym} 180 440 0 0 {name=l42 sig_type=std_logic lab=G5}
@@ -116,7 +116,7 @@ C {devices/lab_pin.sym} 640 440 0 1 {name=l48 sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 1040 440 0 0 {name=CW5 m=1 value=3f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1040 410 0 1 {name=l49 sig_type=std_logic lab=M5}
 C {devices/lab_pin.sym} 1040 470 0 1 {name=l50 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 440 0 0 {name=MN6 W=40 L=0.15 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1460 440 0 0 {name=MN6 W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1480 410 0 1 {name=l51 sig_type=std_logic lab=M6}
 C {devices/lab_pin.sym} 1440 440 0 0 {name=l52 sig_type=std_logic lab=G6}
@@ -131,7 +131,7 @@ C {devices/lab_pin.sym} 1900 440 0 1 {name=l58 sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 2300 440 0 0 {name=CW6 m=1 value=3f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 2300 410 0 1 {name=l59 sig_type=std_logic lab=M6}
 C {devices/lab_pin.sym} 2300 470 0 1 {name=l60 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 660 0 0 {name=MN7 W=40 L=0.15 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 200 660 0 0 {name=MN7 W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 630 0 1 {name=l61 sig_type=std_logic lab=M7}
 C {devices/lab_pin.sym} 180 660 0 0 {name=l62 sig_type=std_logic lab=G7}
@@ -146,7 +146,7 @@ C {devices/lab_pin.sym} 640 660 0 1 {name=l68 sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 1040 660 0 0 {name=CW7 m=1 value=3f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1040 630 0 1 {name=l69 sig_type=std_logic lab=M7}
 C {devices/lab_pin.sym} 1040 690 0 1 {name=l70 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 660 0 0 {name=MN8 W=40 L=0.15 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1460 660 0 0 {name=MN8 W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1480 630 0 1 {name=l71 sig_type=std_logic lab=M8}
 C {devices/lab_pin.sym} 1440 660 0 0 {name=l72 sig_type=std_logic lab=G8}
@@ -161,7 +161,7 @@ C {devices/lab_pin.sym} 1900 660 0 1 {name=l78 sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 2300 660 0 0 {name=CW8 m=1 value=3f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 2300 630 0 1 {name=l79 sig_type=std_logic lab=M8}
 C {devices/lab_pin.sym} 2300 690 0 1 {name=l80 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 880 0 0 {name=MN9 W=40 L=0.15 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 200 880 0 0 {name=MN9 W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 850 0 1 {name=l81 sig_type=std_logic lab=M9}
 C {devices/lab_pin.sym} 180 880 0 0 {name=l82 sig_type=std_logic lab=G9}
@@ -176,7 +176,7 @@ C {devices/lab_pin.sym} 640 880 0 1 {name=l88 sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 1040 880 0 0 {name=CW9 m=1 value=3f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1040 850 0 1 {name=l89 sig_type=std_logic lab=M9}
 C {devices/lab_pin.sym} 1040 910 0 1 {name=l90 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 880 0 0 {name=MN10 W=40 L=0.15 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1460 880 0 0 {name=MN10 W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1480 850 0 1 {name=l91 sig_type=std_logic lab=M10}
 C {devices/lab_pin.sym} 1440 880 0 0 {name=l92 sig_type=std_logic lab=G10}
@@ -191,7 +191,7 @@ C {devices/lab_pin.sym} 1900 880 0 1 {name=l98 sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 2300 880 0 0 {name=CW10 m=1 value=3f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 2300 850 0 1 {name=l99 sig_type=std_logic lab=M10}
 C {devices/lab_pin.sym} 2300 910 0 1 {name=l100 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1100 0 0 {name=MN11 W=40 L=0.15 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 200 1100 0 0 {name=MN11 W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 1070 0 1 {name=l101 sig_type=std_logic lab=M11}
 C {devices/lab_pin.sym} 180 1100 0 0 {name=l102 sig_type=std_logic lab=G11}
@@ -206,7 +206,7 @@ C {devices/lab_pin.sym} 640 1100 0 1 {name=l108 sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 1040 1100 0 0 {name=CW11 m=1 value=3f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1040 1070 0 1 {name=l109 sig_type=std_logic lab=M11}
 C {devices/lab_pin.sym} 1040 1130 0 1 {name=l110 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 1100 0 0 {name=MN12 W=40 L=0.15 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1460 1100 0 0 {name=MN12 W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1480 1070 0 1 {name=l111 sig_type=std_logic lab=M12}
 C {devices/lab_pin.sym} 1440 1100 0 0 {name=l112 sig_type=std_logic lab=G12}
@@ -221,7 +221,7 @@ C {devices/lab_pin.sym} 1900 1100 0 1 {name=l118 sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 2300 1100 0 0 {name=CW12 m=1 value=3f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 2300 1070 0 1 {name=l119 sig_type=std_logic lab=M12}
 C {devices/lab_pin.sym} 2300 1130 0 1 {name=l120 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1320 0 0 {name=MN13 W=40 L=0.15 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 200 1320 0 0 {name=MN13 W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 1290 0 1 {name=l121 sig_type=std_logic lab=M13}
 C {devices/lab_pin.sym} 180 1320 0 0 {name=l122 sig_type=std_logic lab=G13}
@@ -236,7 +236,7 @@ C {devices/lab_pin.sym} 640 1320 0 1 {name=l128 sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 1040 1320 0 0 {name=CW13 m=1 value=3f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1040 1290 0 1 {name=l129 sig_type=std_logic lab=M13}
 C {devices/lab_pin.sym} 1040 1350 0 1 {name=l130 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 1320 0 0 {name=MN14 W=40 L=0.15 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1460 1320 0 0 {name=MN14 W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1480 1290 0 1 {name=l131 sig_type=std_logic lab=M14}
 C {devices/lab_pin.sym} 1440 1320 0 0 {name=l132 sig_type=std_logic lab=G14}
@@ -251,7 +251,7 @@ C {devices/lab_pin.sym} 1900 1320 0 1 {name=l138 sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 2300 1320 0 0 {name=CW14 m=1 value=3f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 2300 1290 0 1 {name=l139 sig_type=std_logic lab=M14}
 C {devices/lab_pin.sym} 2300 1350 0 1 {name=l140 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1540 0 0 {name=MN15 W=40 L=0.15 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 200 1540 0 0 {name=MN15 W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 1510 0 1 {name=l141 sig_type=std_logic lab=M15}
 C {devices/lab_pin.sym} 180 1540 0 0 {name=l142 sig_type=std_logic lab=G15}
@@ -266,7 +266,7 @@ C {devices/lab_pin.sym} 640 1540 0 1 {name=l148 sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 1040 1540 0 0 {name=CW15 m=1 value=3f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1040 1510 0 1 {name=l149 sig_type=std_logic lab=M15}
 C {devices/lab_pin.sym} 1040 1570 0 1 {name=l150 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 1540 0 0 {name=MN16 W=40 L=0.15 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1460 1540 0 0 {name=MN16 W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1480 1510 0 1 {name=l151 sig_type=std_logic lab=M16}
 C {devices/lab_pin.sym} 1440 1540 0 0 {name=l152 sig_type=std_logic lab=G16}
@@ -281,7 +281,7 @@ C {devices/lab_pin.sym} 1900 1540 0 1 {name=l158 sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 2300 1540 0 0 {name=CW16 m=1 value=3f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 2300 1510 0 1 {name=l159 sig_type=std_logic lab=M16}
 C {devices/lab_pin.sym} 2300 1570 0 1 {name=l160 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1760 0 0 {name=MDNL W=40 L=0.15 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 200 1760 0 0 {name=MDNL W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 1730 0 1 {name=l161 sig_type=std_logic lab=XDL}
 C {devices/lab_pin.sym} 180 1760 0 0 {name=l162 sig_type=std_logic lab=VSS}
@@ -295,7 +295,7 @@ C {devices/lab_pin.sym} 600 1760 0 0 {name=l166 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 640 1790 0 1 {name=l167 sig_type=std_logic lab=XDL}
 C {devices/lab_pin.sym} 640 1760 0 1 {name=l168 sig_type=std_logic lab=VSS}
 T {row-end dummy, gate off} 680 1700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 1760 0 0 {name=MDNR W=40 L=0.15 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1760 0 0 {name=MDNR W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1060 1730 0 1 {name=l169 sig_type=std_logic lab=XDR}
 C {devices/lab_pin.sym} 1020 1760 0 0 {name=l170 sig_type=std_logic lab=VSS}

@@ -56,9 +56,6 @@ T {G15} -95 284 0 0 0.2 0.2 {}
 L 4 -120 310 -100 310 {}
 B 5 -122.5 307.5 -117.5 312.5 {name=G16 dir=in}
 T {G16} -95 304 0 0 0.2 0.2 {}
-L 4 -120 330 -100 330 {}
-B 5 -122.5 327.5 -117.5 332.5 {name=VCAS dir=in}
-T {VCAS} -95 324 0 0 0.2 0.2 {}
 L 4 100 10 120 10 {}
 B 5 117.5 7.5 122.5 12.5 {name=D1 dir=inout}
 T {D1} 95 4 0 1 0.2 0.2 {}
@@ -107,6 +104,9 @@ T {D15} 95 284 0 1 0.2 0.2 {}
 L 4 100 310 120 310 {}
 B 5 117.5 307.5 122.5 312.5 {name=D16 dir=inout}
 T {D16} 95 304 0 1 0.2 0.2 {}
+L 4 -120 330 -100 330 {}
+B 5 -122.5 327.5 -117.5 332.5 {name=VCAS dir=in}
+T {VCAS} -95 324 0 0 0.2 0.2 {}
 L 4 100 330 120 330 {}
 B 5 117.5 327.5 122.5 332.5 {name=VSS dir=inout}
 T {VSS} 95 324 0 1 0.2 0.2 {}
