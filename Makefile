@@ -5,7 +5,7 @@ CONFIG := signoff/squall.toml
 SCHEMATICS := $(wildcard design/*.sch)
 NETLISTS := $(patsubst design/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists logic test sim signoff clean
+.PHONY: all netlists logic lines test sim signoff fmax-sweep clean
 
 all: netlists logic
 
@@ -32,3 +32,29 @@ build/logic/%.vvp: logic/%.sv logic/sar_ctrl.sv
 # tests
 test: netlists logic
 	$(PYTHON) -m pytest -q tests
+
+# feed lines, generated and committed
+lines:
+	$(PYTHON) design/lines.py design/lines.spice
+
+# main job: the whole circuit at tt, from reset through the search
+sim: netlists logic
+	signoff sim $(CONFIG) whole --corner tt --samples 0
+
+# every check of every configuration
+signoff: netlists logic
+	signoff run $(CONFIG)
+
+# recorded gate-feed width sweep (design review R7)
+fmax-sweep: netlists
+	signoff sim benches/records.toml fmax_sweep --corner tt
+
+# datasheet curves from the tt runs of the latest signoff run, drawn into doc
+PLOTS_RUN := build/signoff/squall/spec
+
+.PHONY: plots
+plots:
+	$(PYTHON) doc/plots.py --pa-comp $(PLOTS_RUN)/pa_comp/tt/pa_comp.raw \
+		--rf-sp-port1 $(PLOTS_RUN)/rf_sp/tt/rf_sp_port1.raw --rf-sp-port2 $(PLOTS_RUN)/rf_sp/tt/rf_sp_port2.raw \
+		--whole $(PLOTS_RUN)/whole/tt/whole.raw \
+		--target-dbm $$(sed -n 's/^target_dbm = //p' $(PLOTS_RUN)/whole/tt/command.log) --out doc

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from squall_meas import (MeasurementError, NetlistError, fmax_extrapolated,  # noqa: E402
                          mason_u, read_plot, y_parameters)
+from spice_run import BenchError, check_log, run_ngspice  # noqa: E402,F401
 
 ROOT = Path(__file__).resolve().parents[1]
 LINES = ROOT / "design" / "lines.spice"
@@ -21,22 +21,13 @@ DEVICE = "sky130_fd_pr__nfet_01v8"
 INNER_DEVICE = "msky130_fd_pr__nfet_01v8"
 SEGMENTS = 16
 
-# the bias replica sets 15 uA/um (about 0.8 V at tt), and the cascode holds the thin drains
-# near VDD less its threshold
+# one small-signal bias for array and unit alike, near the segments' class-AB gate bias, and
+# the thin drains near VDD less the cascode threshold
 GATE_BIAS = 0.8
 DRAIN_BIAS = 0.9
 
 SWEEP = "dec 20 0.1g 200g"
 TAP_CURRENT = 1e-3
-
-SPICEINIT = """set num_threads=1
-set ngbehavior=hsa
-set ng_nomodcheck
-"""
-
-
-class BenchError(MeasurementError):
-    """A simulation that failed or left no result."""
 
 
 def logical_lines(text):
@@ -132,31 +123,6 @@ def effective_resistance(source_voltage, tap_voltages, tap_current):
             f"tap {int(np.argmin(rise)) + 1} sits {-rise.min():.3g} V below the feed source; "
             "the injected current has the wrong sign")
     return float(np.mean(rise) / (len(taps) * tap_current))
-
-
-def check_log(text, name):
-    for line in text.splitlines():
-        lowered = line.strip().lower()
-        if lowered.startswith("error") or "simulation(s) aborted" in lowered \
-                or "singular matrix" in lowered or "timestep too small" in lowered:
-            raise BenchError(f"{name}: ngspice reports {line.strip()!r}")
-
-
-def run_ngspice(folder, name, deck, outputs):
-    folder = Path(folder)
-    for output in outputs:
-        (folder / output).unlink(missing_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / f"{name}.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (folder / f"{name}.log").write_text(result.stdout)
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
-    check_log(result.stdout, name)
-    for output in outputs:
-        if not (folder / output).is_file():
-            raise BenchError(f"{name}: ngspice wrote no {output}, see {name}.log")
 
 
 def gate_feed():

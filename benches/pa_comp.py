@@ -24,6 +24,20 @@ DRAIN_NODE = "v(xdut.dout)"
 ENABLES = [f"v(xdut.enb{k})" for k in range(16)]
 
 
+# Buffers and the idle comparator hold rail nodes by construction, so the datasheet's margins
+# are also taken over the RF path alone: the driver and the power cell with its switches.
+RF_PATH = ("xdut.xdrv.", "xdut.xpa.")
+
+
+def worst_within(peaks_by_device, prefixes=RF_PATH):
+    """Device and peak of the largest value among devices under the given paths."""
+    kept = {path: value for path, value in peaks_by_device.items()
+            if path.lower().startswith(prefixes)}
+    if not kept:
+        raise MeasurementError(f"no device lies under {', '.join(prefixes)}")
+    return max(kept.items(), key=lambda item: item[1])
+
+
 def step_windows():
     period = 1 / plan.F0
     for k in range(plan.STEPS):
@@ -69,6 +83,8 @@ def measure(folder, vdd):
         "vgd_max_v": round(stress.worst_vgd[1] / STRESS_RESOLUTION_V) * STRESS_RESOLUTION_V,
         "vds_peak_unrounded_v": stress.worst_vds[1],
         "vgd_peak_unrounded_v": stress.worst_vgd[1],
+        "vds_max_rf_v": worst_within(stress.vds)[1],
+        "vgd_max_rf_v": worst_within(stress.vgd)[1],
         "enable_ripple_mv": ripple * 1e3,
         "devices": len(devices),
     }, stress
@@ -89,6 +105,8 @@ def main():
         print(f"{name} = {value:.7g}")
     print(f"worst_vds_device: {stress.worst_vds[0]}")
     print(f"worst_vgd_device: {stress.worst_vgd[0]}")
+    print(f"worst_vds_rf_device: {worst_within(stress.vds)[0]}")
+    print(f"worst_vgd_rf_device: {worst_within(stress.vgd)[0]}")
     return 0
 
 

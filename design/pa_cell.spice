@@ -2,7 +2,7 @@
 + VBFEED VBPA VCAS VDD VSS
 
 * feed dc level
-xrfeed VBFEED GC VSS sky130_fd_pr__res_high_po w=0.35 l=5
+xrfeed VBFEED GC VSS sky130_fd_pr__res_high_po w=0.35 l=1
 
 * gate feed, centre fed
 xgc GIN GC VSS gate_conn

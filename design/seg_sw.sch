@@ -76,18 +76,18 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 440 0 0 {name=C1 model=cap_mim_m3_1 W=14 
 C {devices/lab_pin.sym} 1460 410 0 1 {name=l36 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 1460 470 0 1 {name=l37 sig_type=std_logic lab=OUT}
 T {0.39 pF couples the switch to the segment gate, 4x its gate} 1520 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 660 0 0 {name=R3 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 660 0 0 {name=R3 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 630 0 1 {name=l38 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 200 690 0 1 {name=l39 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 180 660 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {19 kohm bias feed, gate settles in 10 ns} 260 600 0 0 0.2 0.2 {}
+T {5 kohm bias feed, so the gate follows disturbances of the feed dc level within a few ns} 260 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 660 0 0 {name=M6 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 640 630 0 1 {name=l41 sig_type=std_logic lab=VBPA}
 C {devices/lab_pin.sym} 600 660 0 0 {name=l42 sig_type=std_logic lab=ENI}
 C {devices/lab_pin.sym} 640 690 0 1 {name=l43 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 640 660 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {bias pass, carries no dc current, opens VBPA when off} 680 600 0 0 0.2 0.2 {}
+T {bias pass, opens VBPA when off; narrow, so it rectifies some of the RF that R3 passes and lifts the gate with drive} 680 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 660 0 0 {name=M7 W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1060 630 0 1 {name=l45 sig_type=std_logic lab=OUT}

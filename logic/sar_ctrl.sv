@@ -19,6 +19,7 @@ module sar_ctrl (
   logic [1:0] settle;
   logic [3:0] trial;
   logic       start_rise;
+  logic       strobe;
 
   // start edge
   // Both samples reset low, so a start that is already high when rst_n is released counts as a
@@ -41,14 +42,14 @@ module sar_ctrl (
       settle <= 2'd0;
       trial <= 4'd0;
       code <= 4'd0;
-      cmpclk <= 1'b0;
+      strobe <= 1'b0;
       done <= 1'b0;
     end else if (manual) begin
       busy <= 1'b0;
       settle <= 2'd0;
       trial <= 4'd0;
       code <= code_in;
-      cmpclk <= 1'b0;
+      strobe <= 1'b0;
       done <= 1'b0;
     end else if (!busy) begin
       if (start_rise) begin
@@ -63,12 +64,12 @@ module sar_ctrl (
         trial <= 4'b1000;
         code <= 4'b1000;
       end
-    end else if (!cmpclk) begin
-      cmpclk <= 1'b1;
+    end else if (!strobe) begin
+      strobe <= 1'b1;
     end else begin
-      // cmp comes from the comparator's SR latch, which holds the decision of this strobe, so it
-      // is read at the edge that ends the strobe clock
-      cmpclk <= 1'b0;
+      // cmp comes from the comparator's SR latch, which holds the decision taken at the middle of
+      // the strobe clock, so it is read at the edge that ends the strobe clock
+      strobe <= 1'b0;
       code <= (cmp ? code & ~trial : code) | (trial >> 1);
       trial <= trial >> 1;
       if (trial[0]) begin
@@ -76,6 +77,16 @@ module sar_ctrl (
         done <= 1'b1;
       end
     end
+
+  // comparator strobe
+  // cmpclk follows strobe half a clock late, so the trial code settles for a clock and a half
+  // before the comparator decides, and the latch has half a clock to settle before cmp is read.
+  // manual stops a strobe that has not yet begun.
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n)
+      cmpclk <= 1'b0;
+    else
+      cmpclk <= strobe & ~manual;
 
   // thermometer decode
   always_comb

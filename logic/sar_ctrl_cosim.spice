@@ -8,7 +8,7 @@ ain [CLK RST_N START MANUAL CODE_IN3 CODE_IN2 CODE_IN1 CODE_IN0 CMP]
 .model sar_ctrl_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 
 * logic
-* ngspice lowers the case of sim_args paths, so signoff links the image under $ROOT into each run
+* ngspice lowers the case of sim_args paths, so the whole bench links the image into its run
 * folder and passes the link instead.
 * The output delay must be longer than the first time step (about 10 ps, set by the input bridge).
 * A shorter one schedules the reset values of time 0 in the past, and ngspice warns.

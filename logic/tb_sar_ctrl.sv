@@ -55,10 +55,19 @@ module tb_sar_ctrl;
   logic [15:0] codes_seen = 16'd0;
   logic cmpclk_last = 1'b0;
 
+  time code_time = 0;
+  int early_strobes = 0;
+
+  always @(code)
+    code_time = $time;
+
+  // the trial code settles for a clock and a half before each strobe
   always @(posedge cmpclk) begin
     strobes++;
     if (manual)
       manual_strobes++;
+    if ($time - code_time != 3 * PERIOD / 2)
+      early_strobes++;
   end
 
   always @(posedge done) begin
@@ -298,6 +307,8 @@ module tb_sar_ctrl;
     check(long_strobes == 0, $sformatf("cmpclk high for more than one clock %0d times",
                                        long_strobes));
     check(manual_strobes == 0, $sformatf("%0d strobes while manual", manual_strobes));
+    check(early_strobes == 0, $sformatf("%0d strobes not a clock and a half after the code",
+                                        early_strobes));
 
     if (failed != 0)
       $fatal(0);

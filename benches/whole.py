@@ -1,0 +1,206 @@
+#!/usr/bin/env python3
+"""Whole-circuit trim run: the top level with every segment enabled, then a search from reset."""
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from spice_run import BenchError, run_ngspice  # noqa: E402
+from squall_meas import (MeasurementError, error_db, phasor, power_dbm, read_plot,  # noqa: E402
+                         target_dbm, tgt_volts)
+
+ROOT = Path(__file__).resolve().parents[1]
+F0 = 2.4e9
+LOAD_OHMS = 50.0
+
+# nominal drive: the input P1dB of pa_comp at tt, one number for every corner
+DRIVE_DBM = -9.4
+# detector tap ratio, measured once at tt by the detcmp bench
+K_TAP = 0.3265
+TGTREF = 0.9
+BACKOFF_DB = 3.0
+
+CLOCK = 40e-9
+RESET_RELEASE = 5e-9
+START_RISE = 6e-9
+# the first clock edge after START_RISE samples it, and done follows 12 clocks later
+START_EDGE = 10e-9
+DONE_EXPECTED = START_EDGE + 12 * CLOCK
+SETTLE = 40e-9
+WINDOW = 36 / F0
+
+# the top run starts from the operating point with every enable high, so only the RF
+# envelope has to build up
+TOP_STOP = 240e-9
+# two windows that must agree before the top level is taken
+TOP_AGREE_DB = 0.05
+
+# 20 ps is 21 points an RF cycle; the top level and the search share it
+STEP = 20e-12
+
+INCLUDES = ["design/lines.spice", "design/pa_cell.spice", "design/omatch.spice",
+            "design/squall_analog.spice"]
+ENABLES = " ".join(f"en{k}" for k in range(16))
+
+
+def emf_peak(dbm):
+    return 2 * (2 * LOAD_OHMS * 10 ** ((dbm - 30) / 10)) ** 0.5
+
+
+def common(title, header, netlist, tgt):
+    lines = [title, f".include {header}", f".include {netlist}"]
+    lines += [f".include {ROOT / name}" for name in INCLUDES]
+    # trtol 20 takes 40 % fewer steps than the default of 7 and moves the output by 0.04 dB
+    lines += ["", ".options klu trtol=20", "",
+              "* supplies and references, on from the operating point",
+              "vdd vdd 0 {vdd}",
+              "iref vdd iref 20u",
+              f"vtgtref tgtref 0 {TGTREF}",
+              f"vtgt tgt_src 0 {tgt:.6f}",
+              "rtgt tgt_src tgt 100", "",
+              "* 50 ohm port at the nominal drive, 50 ohm load",
+              f"vsrc src 0 sin(0 {emf_peak(DRIVE_DBM):.6f} {F0:.6g})",
+              "rsrc src rfin 50",
+              "rload rfout 0 50", "",
+              "xdut rfin rfout iref tgt tgtref " + ENABLES,
+              "+ cmpclk cmp vdd 0 squall_analog", ""]
+    return lines
+
+
+def control(saves, stop):
+    return [".control",
+            "set filetype=binary",
+            "save " + " ".join(saves),
+            f"tran {STEP:.3g} {stop:.6g}",
+            "write whole.raw",
+            ".endc",
+            ".end", ""]
+
+
+def top_deck(header, netlist):
+    lines = common("whole: every segment enabled", header, netlist, TGTREF)
+    lines += ["* code 15 held by the enables, comparator idle"]
+    lines += [f"ven{k} en{k} 0 {{vdd}}" for k in range(16)]
+    lines += ["vcmpclk cmpclk 0 0", ""]
+    return "\n".join(lines + control(["v(rfout)"], TOP_STOP))
+
+
+def search_deck(header, netlist, cosim, tgt, stop):
+    lines = common("whole: search from reset", header, netlist, tgt)
+    lines += [f".include {cosim}", "",
+              "* logic inputs with real edges",
+              f"vclk clk 0 pulse(0 {{vdd}} 10n 200p 200p {CLOCK / 2 - 200e-12:.4g} {CLOCK:.4g})",
+              f"vrst rst_n 0 pwl(0 0 {RESET_RELEASE:.4g} 0 {RESET_RELEASE + 200e-12:.4g} {{vdd}})",
+              f"vstart start 0 pwl(0 0 {START_RISE:.4g} 0 {START_RISE + 200e-12:.4g} {{vdd}})",
+              "vmanual manual 0 0",
+              "vcode_in code_in 0 0", "",
+              "xlogic clk rst_n start manual code_in code_in code_in code_in cmp",
+              "+ code3 code2 code1 code0 " + " ".join(f"en{k}" for k in range(15, -1, -1)),
+              "+ cmpclk done sar_ctrl_cosim", ""]
+    saves = ["v(rfout)", "v(tgt)", "v(done)", "v(code3)", "v(code2)", "v(code1)", "v(code0)"]
+    return "\n".join(lines + control(saves, stop))
+
+
+def cosim_copy(folder):
+    """The logic's ngspice wrapper with its image linked into the run folder.
+
+    ngspice lowers the case of sim_args paths, so the image is given by a short
+    lower-case relative name.
+    """
+    image = ROOT / "build" / "logic" / "sar_ctrl_cosim.vvp"
+    if not image.is_file():
+        raise BenchError(f"{image} is missing; run make logic")
+    link = folder / "sar_ctrl_cosim.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(image)
+    text = (ROOT / "logic" / "sar_ctrl_cosim.spice").read_text()
+    original = '"$ROOT/build/logic/sar_ctrl_cosim.vvp"'
+    if original not in text:
+        raise BenchError("logic/sar_ctrl_cosim.spice no longer names the image as expected")
+    copy = folder / "sar_ctrl_cosim.spice"
+    copy.write_text(text.replace(original, '"./sar_ctrl_cosim.vvp"'))
+    return copy
+
+
+def output_dbm(plot, windows_back=0):
+    """Output power in a window of WINDOW, the given number of windows before the run's end."""
+    t = plot[plot.scale]
+    end = t[-1] - windows_back * WINDOW
+    return power_dbm(abs(phasor(t, plot["v(rfout)"], F0, end - WINDOW, end)), LOAD_OHMS)
+
+
+def level_at(plot, name, when):
+    t = plot[plot.scale]
+    if not t[0] <= when <= t[-1]:
+        raise MeasurementError(f"{when:.4g} s lies outside the run")
+    return float(plot[name][t <= when][-1])
+
+
+def read_code(plot, when, vdd):
+    bits = [level_at(plot, f"v(code{k})", when) for k in (3, 2, 1, 0)]
+    for bit in bits:
+        if 0.1 * vdd < bit < 0.9 * vdd:
+            raise MeasurementError(f"a code bit sits at {bit:.3f} V, not at a rail")
+    return sum((1 << (3 - k)) for k, bit in enumerate(bits) if bit > vdd / 2)
+
+
+def done_time(plot, vdd):
+    t, done = plot[plot.scale], plot["v(done)"]
+    high = (done > vdd / 2) & (t > START_EDGE)
+    if not high.any():
+        raise MeasurementError("done never rose")
+    return float(t[high][0])
+
+
+def main():
+    needed = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"]
+    missing = [name for name in needed if name not in os.environ]
+    if missing:
+        print(f"whole: {', '.join(missing)} not set; run through signoff", file=sys.stderr)
+        return 1
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    try:
+        cosim = cosim_copy(folder)
+
+        # top level with every segment enabled
+        run_ngspice(folder, "top", top_deck(header, netlist), ["whole.raw"])
+        (folder / "whole.raw").rename(folder / "top.raw")
+        plot = read_plot(folder / "top.raw", "tran")
+        top = output_dbm(plot)
+        earlier = output_dbm(plot, 1)
+        if abs(top - earlier) > TOP_AGREE_DB:
+            raise MeasurementError(f"the top level moved {top - earlier:.3f} dB between its last "
+                                   "two windows")
+
+        # search from reset with the target 3 dB below the top level
+        tgt = tgt_volts(top - BACKOFF_DB, K_TAP, TGTREF)
+        stop = DONE_EXPECTED + SETTLE + WINDOW
+        run_ngspice(folder, "search", search_deck(header, netlist, cosim, tgt, stop),
+                    ["whole.raw"])
+        plot = read_plot(folder / "whole.raw", "tran")
+        done = done_time(plot, vdd)
+        code = read_code(plot, plot[plot.scale][-1], vdd)
+        pout = output_dbm(plot)
+        drift = pout - output_dbm(plot, 1)
+        pin_tgt = level_at(plot, "v(tgt)", done)
+        target = target_dbm(pin_tgt, K_TAP, TGTREF)
+        error = error_db(pout, target)
+    except (MeasurementError, OSError) as problem:
+        print(f"whole: {problem}", file=sys.stderr)
+        return 1
+
+    print(f"top_dbm = {top:.5g}")
+    print(f"tgt_v = {pin_tgt:.5g}")
+    print(f"target_dbm = {target:.5g}")
+    print(f"code = {code}")
+    print(f"done_ns = {(done - START_EDGE) * 1e9:.5g}")
+    print(f"pout_dbm = {pout:.5g}")
+    print(f"settle_db = {drift:.5g}")
+    print(f"err_db = {error:.5g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,13 @@
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def test_committed_lines_match_generator(tmp_path):
+    fresh = tmp_path / "lines.spice"
+    subprocess.run([sys.executable, str(ROOT / "design" / "lines.py"), str(fresh)], check=True,
+                   timeout=60)
+    assert fresh.read_text() == (ROOT / "design" / "lines.spice").read_text(), \
+        "design/lines.spice differs from design/lines.py; run make lines"

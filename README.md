@@ -1,0 +1,91 @@
+# squall-drive
+
+squall-drive is the 2.4 GHz power amplifier of the radio in a wireless microcontroller, in
+SKY130 at 1.8 V. It delivers at least 8 dBm at 1 dB compression into 50 ohm. The power cell is
+16 equal nfet_01v8 segments, each under a g5v0d10v5 cascode and each switched at its gate, joined
+by distributed gate and drain feed lines that carry their own series resistance, inductance and
+capacitance. At start-up a successive-approximation search in SystemVerilog picks how many
+segments are on, so that a square-law detector and a StrongARM comparator find the output at a
+target that is set at a pin.
+
+```
+RFIN -> drv -> gate feed -> 16 x (seg_sw -> CS segment + cascode) -> drain feed -> omatch -> RFOUT
+         ^        ^              ^       ^                                                 |
+       VBDRV   VBFEED          VBPA   EN[15:0]                                             v
+         |        |              |       |                                  TGT, TGTREF -> det
+         +--------+--------------+-- bias <- IREF                                        |
+                                    sar_ctrl <- CMP <- cmp <- DETP, DETN -------------------+
+                                         |             ^
+                                         +-- CMPCLK ---+
+```
+
+## Results
+
+Every figure below is from the schematic (no layout is extracted yet), in the run
+`signoff run signoff/squall.toml` at the corners of the specification. The full table, with the
+values of every corner, is left in `build/signoff/squall/spec/table.md` by each run.
+
+| Row | Limit | tt | Worst corner | Status |
+|---|---|---|---|---|
+| P1dB at the top code (pa_comp) | >= 8 dBm | 13.2 dBm | 9.0 dBm at ss_hot | met |
+| Small-signal gain (rf_sp) | >= 12 dB | 23.7 dB | 18.2 dB at ss_hot | met |
+| Drain efficiency at P1dB (pa_comp) | >= 20 % | 49.0 % | 27.4 % at ff_hot | met |
+| Peak Vds of every nfet_01v8 (pa_comp) | <= 1.98 V | 1.80 V | 1.98 V at ff_hot and ff_cold | met |
+| Peak Vgd of every nfet_01v8 (pa_comp) | <= 1.98 V | 1.80 V | 1.98 V at ff_hot and ff_cold | met |
+| fmax of the array over one unit (fmax) | >= 0.85 | 0.951 | tt only | met |
+| Trim error after the search (whole) | <= 2 dB | 0.80 dB | 2.01 dB at ss_hot | missed, pending |
+| Main function at tt (whole) | <= 2 dB | 0.80 dB | tt only | met |
+| Trim error with mismatch, 8 samples (whole) | <= 2 dB | 1.45 dB worst sample | tt only | met |
+| Supply power at P1dB (pa_comp) | <= 80 mW | 63.2 mW | tt only | met |
+| Stability mu, 0.1 to 20 GHz (rf_sp) | >= 1 | 1.0014 | 1.0011 at ss_hot | met |
+| S11, stretch (rf_sp) | <= -10 dB | -14.6 dB | -12.7 dB at ff_hot | met |
+| CMP 1 dB above and below the trip (detcmp, own rows) | 1 and 0 | 1 and 0 | every corner | met |
+
+The stress peaks at 1.8 and 1.98 V are the enable buffers, which hold rail nodes by
+construction. Over the RF path alone (driver, switches and power cell) the peaks are 0.87 V (Vds)
+and 1.57 V (Vgd) at tt, and 1.10 V and 1.77 V at ff_hot and ff_cold, with the series switch of
+`seg_sw` the worst for Vgd. The model, logic and flow rows and the layout are not built yet.
+Everything not met or not built is listed in `signoff/pending`, which CI prints.
+
+## Tools
+
+The project needs, on PATH: xschem, ngspice (45, with d_cosim), Icarus Verilog (iverilog and
+vvp), GNU make and patch, Python 3 with the packages in `requirements.txt`, the SKY130 PDK under
+`$PDK_ROOT`, and `signoff`, the sign-off command. `signoff` judges the project and prints a verdict
+on its last line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed is on the pending list, and anything else is a failure.
+
+## Use
+
+```
+make sim     # the whole circuit at tt: top level, search from reset, code, output, target, error
+make test    # the tests of the measurement code, the logic testbenches and the generated files
+.ci/run      # everything CI does: install, build, test, signoff run on each configuration
+```
+
+`make sim` prints `top_dbm`, `target_dbm`, `code`, `pout_dbm` and `err_db`. Other targets are
+`make netlists` (xschem netlists into `build/netlist`), `make logic` (Icarus images into
+`build/logic`), `make lines` (rewrites `design/lines.spice` from `design/lines.py`),
+`make fmax-sweep` (the recorded gate-feed width sweep) and `make plots` (the datasheet's curves,
+from the raw files of the latest `signoff sim` runs at tt). A bench runs alone at one corner with
+`signoff sim signoff/squall.toml BENCH --corner tt`.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `design/` | xschem leaf cells and symbols (`drv`, `seg_sw`, `pa_core`, `pa_core_cs`, `bias`, `det`, `cmp`), SPICE levels above (`ind`, `lines`, `omatch`, `pa_cell`, `squall_analog`) and the generator of `lines` |
+| `logic/` | `sar_ctrl.sv`, its testbenches and its d_cosim wrapper |
+| `benches/` | ngspice decks and their Python measurement (`squall_meas`) |
+| `tests/` | tests of the measurement code and the logic, with `cases/` |
+| `signoff/` | the configuration, the locked limits and `pending` |
+| `doc/` | datasheet, design review table, failure notes and plots |
+
+## Speed
+
+Measured on this project's 8-core machine: the whole `signoff run` took 10.5 minutes of wall
+time and 66 CPU-minutes (run of `.ci/run`'s sign-off step on the schematic). The `whole` bench
+takes about WHOLE_CPU CPU-minutes at tt (`signoff sim signoff/squall.toml whole --corner tt
+--samples 0`, user time), above its aim of 3. Once some segments are off under full drive,
+ngspice takes 4 to 5 ps steps. KLU and a trtol of 20 are already used, and only the output, the
+target pin, the code and done are saved.

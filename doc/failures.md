@@ -1,0 +1,118 @@
+# Design failures
+
+Each entry is a failure met while building the first-cut circuit, with its cause and the fix
+that stands. Figures are from schematic runs at the corner named.
+
+## Driver common-source device in triode
+
+The driver's gain was 6 dB below the hand estimate at tt. The cascode was as wide as the
+common-source device, so at 2.4 mA its gate-source drop left the inner node near 0.25 V and the
+common-source device in triode (gm 3.6 mS). The cascode was made three times wider, which holds
+the inner node near 0.5 V.
+
+## Drain load of 54 ohm
+
+The first output network presented about 54 ohm at the drains, above the 35 to 45 ohm that the
+headroom at ss_hot allows once the choke's DC drop is taken off. The series inductor and the
+shunt MIM were retuned to give about 38 ohm.
+
+## Early gm compression at the fast corners
+
+At ff_hot the power cell compressed at the gate before the drain reached its knee. The
+common-source segments were widened from 24 to 40 um and biased deeper into class AB
+(15 uA/um), which moves the gain compression above the drain-swing limit.
+
+## Knee at ss_hot
+
+With an 80 um cascode the stack knee at ss_hot took 0.7 V of the swing. The cascode was widened
+to 128 um per segment.
+
+## fmax ratio of 0.68
+
+The first core had 2 um gate fingers, a 6 um gate feed and a 40 um lead, and its fmax ratio at tt
+was 0.682. The feed and lead resistance were several times the 0.23 R_u/16 budget. The fingers
+were lengthened to 4 um (fewer, so the unit's own gate resistance rises), the gate feed widened
+to 10 um of met3 and the connector shortened to 20 um. The ratio rose to 0.951.
+
+## Enable ripple on thin-oxide buffers
+
+The standard-cell buffers that drive the enables saw 3.8 mV of 2.4 GHz ripple coupled back from
+the switch gates, which put the output nFET of a buffer sitting at the rail above 1.98 V at
+ff_hot. An RC filter (10 kohm and 0.1 pF) at the `seg_sw` enable input and MIM capacitors on the
+internal thick-oxide enable nodes bring the ripple to 17 uV.
+
+## Symbol name clash with the kit
+
+The project's inductor symbol `ind.sym` was shadowed by xschem's own `devices/ind.sym`, which
+netlists a plain inductor. The project's `design/xschemrc` puts the project root on the library
+path, and the symbol is referenced from there.
+
+## Port order of netlisted cells
+
+xschem writes a subcircuit's ports in the symbol's pin order, not the schematic's. The symbols
+were redrawn so that their pin order matches the port lists of the architecture.
+
+## Inductor model missing from the signoff netlist
+
+The sign-off tool reads each cell's netlist alone, so the `ind` subcircuit has to travel inside
+`drv`. It is included by a code block in the schematic, and the benches must not include it a
+second time.
+
+## Detector tap loaded by gate current
+
+The detector's tap was biased through a large resistor, and the DC current at the tap shifted
+its level. The bias resistor was lowered to 3 kohm.
+
+## Comparator latch hysteresis
+
+The first SR latch after the StrongARM held its previous state for small inputs. It was replaced
+with a NOR latch driven through inverters.
+
+## Comparator output overshoot
+
+The StrongARM's XP and XN nodes overshot to 2.13 V at ff_hot during the strobe. MIM capacitors
+of 590 fF on XP and XN slow the edge.
+
+## Logic co-simulation traps
+
+d_cosim with Icarus needs its delay at least as long as the first time step, and a missing `vvp`
+image fails without an error of its own, so the bench checks that the image exists. `$fatal`
+output can arrive after the simulation's last line. The Icarus Verilog on PATH must be used, not
+the older one in /usr/bin.
+
+## Slow start of the bias network
+
+The first `whole` run measured a top level of -62.6 dBm. The driver's gate was biased through
+19 kohm into 10 pF of DC-blocking and termination capacitance, and VBPA charged 5 pF from 60 uA,
+so the output took about 400 ns to reach its level. The gate bias now enters at the grounded end
+of the termination through 1 kohm, and VBPA is fed with 300 uA.
+
+## Charge pushed onto the gate feed when segments are enabled
+
+Enabling a segment raises its gate from 0 V to VBPA, and its coupling capacitor pushes about
+0.3 pC through the series switch onto the gate feed. With 15 segments this lifted the feed's DC
+level by about 0.2 V and disturbed the gate bias of every other segment through its own coupling
+capacitor. The feed recovered through 12 kohm, so the output crept by more than 1 dB over 200 ns.
+The feed is now held at 0.3 V by 1 kohm at 300 uA behind a 2 kohm feed resistor, and each
+segment's bias resistor is 5 kohm instead of 19 kohm, so a gate follows the feed's disturbances
+within a few nanoseconds.
+
+## Comparator strobed before the trial had settled
+
+In the first `whole` run at tt the comparator was strobed one clock (40 ns) after each trial
+code. The enable path and the segment's gate bias take 10 to 20 ns, and the output took another
+30 ns to come within 0.2 dB, so trials were judged low and the search kept a bit that it should
+have cleared (error 1.8 dB at tt). The logic now raises CMPCLK on the falling clock edge in the
+middle of the strobe clock, 60 ns after the trial code, and still reads CMP at the edge that
+ends the strobe clock. The search keeps its 12 clocks.
+
+## Gate bias that rises with drive
+
+The bias pass device in `seg_sw` (0.42 um) is weakly on, so it rectifies part of the RF that the
+5 kohm bias resistor passes and lifts each enabled segment's gate by up to 0.1 V at full drive,
+which delays gain compression. Its time constant is long at ss_hot, where the top level was
+still moving 0.06 dB in 15 ns after 120 ns. A 4 um pass device that does not rectify settled
+within 60 ns, but with the replica at 25 uA/um P1dB fell to 9.1 dBm at tt and 7.6 dBm at
+ss_hot (13.2 and 9.0 dBm with the narrow device), and to 6.9 dBm at ss_hot with the replica at
+40 uA/um. The narrow device stays, and the `whole` bench runs its top level for 240 ns and
+checks that its last two windows agree within 0.05 dB.
