@@ -5,7 +5,7 @@ CONFIG := signoff/squall.toml
 SCHEMATICS := $(wildcard design/*.sch)
 NETLISTS := $(patsubst design/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists logic lines test sim signoff fmax-sweep clean
+.PHONY: all netlists logic lines test sim signoff fmax-sweep review-runs clean
 
 all: netlists logic
 
@@ -48,6 +48,11 @@ signoff: netlists logic
 # recorded gate-feed width sweep (design review R7)
 fmax-sweep: netlists
 	signoff sim benches/records.toml fmax_sweep --corner tt
+
+# recorded whole runs of the design review: RF phase moved (R4), target 6 dB down at ss_hot (R6)
+review-runs: netlists logic
+	signoff sim benches/records.toml whole_phase --corner tt --samples 0
+	signoff sim benches/records.toml whole_6db --corner ss_hot --samples 0
 
 # datasheet curves from the tt runs of the latest signoff run, drawn into doc
 PLOTS_RUN := build/signoff/squall/spec

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Whole-circuit trim run: the top level with every segment enabled, then a search from reset."""
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -47,7 +48,7 @@ def emf_peak(dbm):
     return 2 * (2 * LOAD_OHMS * 10 ** ((dbm - 30) / 10)) ** 0.5
 
 
-def common(title, header, netlist, tgt):
+def common(title, header, netlist, tgt, phase_deg=0.0):
     lines = [title, f".include {header}", f".include {netlist}"]
     lines += [f".include {ROOT / name}" for name in INCLUDES]
     # trtol 20 takes 40 % fewer steps than the default of 7 and moves the output by 0.04 dB
@@ -59,7 +60,7 @@ def common(title, header, netlist, tgt):
               f"vtgt tgt_src 0 {tgt:.6f}",
               "rtgt tgt_src tgt 100", "",
               "* 50 ohm port at the nominal drive, 50 ohm load",
-              f"vsrc src 0 sin(0 {emf_peak(DRIVE_DBM):.6f} {F0:.6g})",
+              f"vsrc src 0 sin(0 {emf_peak(DRIVE_DBM):.6f} {F0:.6g} 0 0 {phase_deg:g})",
               "rsrc src rfin 50",
               "rload rfout 0 50", "",
               "xdut rfin rfout iref tgt tgtref " + ENABLES,
@@ -77,16 +78,16 @@ def control(saves, stop):
             ".end", ""]
 
 
-def top_deck(header, netlist):
-    lines = common("whole: every segment enabled", header, netlist, TGTREF)
+def top_deck(header, netlist, phase_deg=0.0):
+    lines = common("whole: every segment enabled", header, netlist, TGTREF, phase_deg)
     lines += ["* code 15 held by the enables, comparator idle"]
     lines += [f"ven{k} en{k} 0 {{vdd}}" for k in range(16)]
     lines += ["vcmpclk cmpclk 0 0", ""]
     return "\n".join(lines + control(["v(rfout)"], TOP_STOP))
 
 
-def search_deck(header, netlist, cosim, tgt, stop):
-    lines = common("whole: search from reset", header, netlist, tgt)
+def search_deck(header, netlist, cosim, tgt, stop, phase_deg=0.0):
+    lines = common("whole: search from reset", header, netlist, tgt, phase_deg)
     lines += [f".include {cosim}", "",
               "* logic inputs with real edges",
               f"vclk clk 0 pulse(0 {{vdd}} 10n 200p 200p {CLOCK / 2 - 200e-12:.4g} {CLOCK:.4g})",
@@ -152,7 +153,17 @@ def done_time(plot, vdd):
     return float(t[high][0])
 
 
+def arguments():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--backoff-db", type=float, default=BACKOFF_DB,
+                        help="target below the top level (default %(default)s dB)")
+    parser.add_argument("--phase-deg", type=float, default=0.0,
+                        help="RF source phase, to move the strobes against the RF (default 0)")
+    return parser.parse_args()
+
+
 def main():
+    options = arguments()
     needed = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"]
     missing = [name for name in needed if name not in os.environ]
     if missing:
@@ -165,7 +176,7 @@ def main():
         cosim = cosim_copy(folder)
 
         # top level with every segment enabled
-        run_ngspice(folder, "top", top_deck(header, netlist), ["whole.raw"])
+        run_ngspice(folder, "top", top_deck(header, netlist, options.phase_deg), ["whole.raw"])
         (folder / "whole.raw").rename(folder / "top.raw")
         plot = read_plot(folder / "top.raw", "tran")
         top = output_dbm(plot)
@@ -174,10 +185,11 @@ def main():
             raise MeasurementError(f"the top level moved {top - earlier:.3f} dB between its last "
                                    "two windows")
 
-        # search from reset with the target 3 dB below the top level
-        tgt = tgt_volts(top - BACKOFF_DB, K_TAP, TGTREF)
+        # search from reset with the target below the top level
+        tgt = tgt_volts(top - options.backoff_db, K_TAP, TGTREF)
         stop = DONE_EXPECTED + SETTLE + WINDOW
-        run_ngspice(folder, "search", search_deck(header, netlist, cosim, tgt, stop),
+        run_ngspice(folder, "search",
+                    search_deck(header, netlist, cosim, tgt, stop, options.phase_deg),
                     ["whole.raw"])
         plot = read_plot(folder / "whole.raw", "tran")
         done = done_time(plot, vdd)
