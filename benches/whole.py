@@ -7,8 +7,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from spice_run import BenchError, run_ngspice  # noqa: E402
-from squall_meas import (MeasurementError, error_db, phasor, power_dbm, read_plot,  # noqa: E402
-                         target_dbm, tgt_volts)
+from squall_meas import (MeasurementError, average, error_db, phasor, power_dbm,  # noqa: E402
+                         read_plot, target_dbm, tgt_volts)
 
 ROOT = Path(__file__).resolve().parents[1]
 F0 = 2.4e9
@@ -196,7 +196,9 @@ def main():
         code = read_code(plot, plot[plot.scale][-1], vdd)
         pout = output_dbm(plot)
         drift = pout - output_dbm(plot, 1)
-        pin_tgt = level_at(plot, "v(tgt)", done)
+        # TGT carries RF ripple from the detector's bias resistors, so it is averaged over
+        # whole RF cycles before done rather than sampled
+        pin_tgt = average(plot[plot.scale], plot["v(tgt)"], done - WINDOW, done)
         target = target_dbm(pin_tgt, K_TAP, TGTREF)
         error = error_db(pout, target)
     except (MeasurementError, OSError) as problem:

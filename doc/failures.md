@@ -116,3 +116,11 @@ within 60 ns, but with the replica at 25 uA/um P1dB fell to 9.1 dBm at tt and 7.
 ss_hot (13.2 and 9.0 dBm with the narrow device), and to 6.9 dBm at ss_hot with the replica at
 40 uA/um. The narrow device stays, and the `whole` bench runs its top level for 240 ns and
 checks that its last two windows agree within 0.05 dB.
+
+## Target read from one sample of TGT
+
+The `whole` bench first took V(TGT) as one sample at the rising edge of done. The detector's bias
+resistors put about 12 mV of 2.4 GHz ripple on TGT, so the target moved with the RF phase. With
+the RF source moved by a quarter period the target changed by 0.24 dB and err_db by the same. The
+bench now averages V(TGT) over the 36 RF cycles before done, and the two runs agree within
+0.01 dB.
