@@ -31,7 +31,7 @@ from the schematic, in the run ``signoff run signoff/squall.toml`` unless a row 
        1.8 dB, so the trim error reached 2.4 dB.
      - ``seg_sw`` switches a dummy MIM onto its tap when off. The budget carries a largest step of
        1.02 dB.
-     - whole err_db: 0.80 dB at tt, 0.89 ss_cold, 0.08 ff_hot, 0.68 ff_cold, 2.01 dB at ss_hot
+     - whole err_db: 0.79 dB at tt, 0.84 ss_cold, 0.01 ff_hot, 0.71 ff_cold, 2.22 dB at ss_hot
        (missed, pending; see R9). The code sweep 7 to 15 and the model are not yet run.
    * - R3
      - high
@@ -44,20 +44,23 @@ from the schematic, in the run ``signoff run signoff/squall.toml`` unless a row 
      - medium
      - The detector's 2.4 GHz ripple was sampled at a fixed RF phase, worth up to 0.48 dB.
      - Two RC sections of about 3 ns in each detector filter.
-     - detcmp prints the ripple (ripple_mv) at every corner. The ``whole`` run with the RF phase
-       moved by a quarter period is not yet run.
+     - detcmp prints the ripple (ripple_mv) at every corner. ``whole`` at tt with the RF phase
+       moved by a quarter period (``make review-runs``): err_db 0.785 dB against 0.794 dB, so
+       they agree within 0.01 dB. That run also showed the bench's own fault of sampling TGT
+       (see the failure notes).
    * - R5
      - medium
      - The detector outputs had the wrong polarity, so the search ended at code 0.
      - DETP is the replica's load and DETN the detector's, so CMP is high above the target.
      - detcmp (own rows): CMP is 1 after every strobe 1 dB above the trip and 0 after every strobe
-       1 dB below, at all five corners. main_tt: 0.80 dB.
+       1 dB below, at all five corners. main_tt: 0.79 dB.
    * - R6
      - medium
      - At ss_hot the detector slope is small, and the budget had no line for pair mismatch.
      - The budget carries the worst-corner slope and separate mismatch and offset lines.
-     - trim_err_mismatch: 8 samples at tt, 0.59 to 1.45 dB. The ``whole`` run at ss_hot with a
-       target 6 dB below the top is not yet run.
+     - trim_err_mismatch: 8 samples at tt, 0.44 to 1.22 dB. ``whole`` at ss_hot with a target
+       6 dB below the top (``make review-runs``): err_db 1.92 dB, within the limit but with no
+       margin, for the settling reason of R9.
    * - R7
      - medium
      - The fmax netlist could carry the switches, and contacting the gates at both ends made the
@@ -104,5 +107,6 @@ from the schematic, in the run ``signoff run signoff/squall.toml`` unless a row 
        at tt).
      - The comparator is strobed 60 ns after each trial, VBPA and the feed level are held by
        lower impedances, and the bias resistor of each segment is 5 kohm.
-     - whole: 0.80 dB at tt. At ss_hot the gate bias that rises with drive is still settling, and
-       the error is 2.01 dB (pending).
+     - whole: 0.79 dB at tt. At ss_hot the first trial is still about 6 dB low at the strobe,
+       because the bias pass and the feed's DC level recover slowly there, and the error is
+       2.22 dB (open, pending).

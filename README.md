@@ -22,7 +22,8 @@ RFIN -> drv -> gate feed -> 16 x (seg_sw -> CS segment + cascode) -> drain feed 
 ## Results
 
 Every figure below is from the schematic (no layout is extracted yet), in the run
-`signoff run signoff/squall.toml` at the corners of the specification. The full table, with the
+`signoff run signoff/squall.toml` that `.ci/run` made on a clean clone, at the corners of the
+specification. The full table, with the
 values of every corner, is left in `build/signoff/squall/spec/table.md` by each run.
 
 | Row | Limit | tt | Worst corner | Status |
@@ -33,9 +34,9 @@ values of every corner, is left in `build/signoff/squall/spec/table.md` by each 
 | Peak Vds of every nfet_01v8 (pa_comp) | <= 1.98 V | 1.80 V | 1.98 V at ff_hot and ff_cold | met |
 | Peak Vgd of every nfet_01v8 (pa_comp) | <= 1.98 V | 1.80 V | 1.98 V at ff_hot and ff_cold | met |
 | fmax of the array over one unit (fmax) | >= 0.85 | 0.951 | tt only | met |
-| Trim error after the search (whole) | <= 2 dB | 0.80 dB | 2.01 dB at ss_hot | missed, pending |
-| Main function at tt (whole) | <= 2 dB | 0.80 dB | tt only | met |
-| Trim error with mismatch, 8 samples (whole) | <= 2 dB | 1.45 dB worst sample | tt only | met |
+| Trim error after the search (whole) | <= 2 dB | 0.79 dB | 2.22 dB at ss_hot | missed, pending |
+| Main function at tt (whole) | <= 2 dB | 0.79 dB | tt only | met |
+| Trim error with mismatch, 8 samples (whole) | <= 2 dB | 1.22 dB worst sample | tt only | met |
 | Supply power at P1dB (pa_comp) | <= 80 mW | 63.2 mW | tt only | met |
 | Stability mu, 0.1 to 20 GHz (rf_sp) | >= 1 | 1.0014 | 1.0011 at ss_hot | met |
 | S11, stretch (rf_sp) | <= -10 dB | -14.6 dB | -12.7 dB at ff_hot | met |
@@ -83,9 +84,9 @@ from the raw files of the latest `signoff sim` runs at tt). A bench runs alone a
 
 ## Speed
 
-Measured on this project's 8-core machine: the whole `signoff run` took 10.5 minutes of wall
-time and 66 CPU-minutes (run of `.ci/run`'s sign-off step on the schematic). The `whole` bench
-takes about WHOLE_CPU CPU-minutes at tt (`signoff sim signoff/squall.toml whole --corner tt
---samples 0`, user time), above its aim of 3. Once some segments are off under full drive,
-ngspice takes 4 to 5 ps steps. KLU and a trtol of 20 are already used, and only the output, the
-target pin, the code and done are saved.
+Measured on this project's 8-core machine: `.ci/run` on a clean clone took 13.7 minutes of wall
+time and 79 CPU-minutes, with two recorded `whole` runs of the design review running beside it.
+The `whole` bench takes about 5 CPU-minutes at tt (`signoff sim signoff/squall.toml whole --corner
+tt --samples 0`, 4 min 53 s of user time), above its aim of 3. Once some segments are off under
+full drive, ngspice takes 4 to 5 ps steps. KLU and a trtol of 20 are already used, and only the
+output, the target pin, the code and done are saved.

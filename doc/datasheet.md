@@ -3,7 +3,7 @@
 squall-drive amplifies a 2.4 GHz input from a 50 ohm source into a 50 ohm load, and trims its
 own output power at start-up by switching 1 to 16 equal segments of its power cell. Every figure
 here is from the schematic (no layout is extracted yet), in the run
-`signoff run signoff/squall.toml`, at the corner given.
+`signoff run signoff/squall.toml` that `.ci/run` made on a clean clone, at the corner given.
 
 ## Ports
 
@@ -36,7 +36,7 @@ the detcmp bench,
 
     P_target = ((V(TGT) - V(TGTREF)) / (2 k_tap))^2 / 50 ohm
 
-and a target 3 dB below the top level is met within 0.80 dB at tt (whole bench).
+and a target 3 dB below the top level is met within 0.79 dB at tt (whole bench).
 
 ## Performance
 
@@ -47,11 +47,11 @@ and a target 3 dB below the top level is met within 0.80 dB at tt (whole bench).
 | Drain efficiency at P1dB (%) | 49.0 | 30.9 | 43.3 | 27.4 | 32.6 |
 | S11 at 2.4 GHz (dB) | -14.6 | -14.1 | -16.5 | -12.7 | -13.8 |
 | Stability mu, least from 0.1 to 20 GHz | 1.0014 | 1.0011 | 1.0012 | 1.0018 | 1.0018 |
-| Trim error, target 3 dB below the top (dB) | 0.80 | 2.01 | 0.89 | 0.08 | 0.68 |
+| Trim error, target 3 dB below the top (dB) | 0.79 | 2.22 | 0.84 | 0.01 | 0.71 |
 | Supply power at P1dB (mW) | 63.2 | | | | |
 
 The trim error at ss_hot misses its limit of 2 dB and is on the pending list. With device
-mismatch (8 fixed-seed samples at tt) the trim error lies between 0.59 and 1.45 dB. The fmax of
+mismatch (8 fixed-seed samples at tt) the trim error lies between 0.44 and 1.22 dB. The fmax of
 the 16 common-source segments with their feed lines is 0.951 of one unit cell's at tt.
 
 ## Stress margins

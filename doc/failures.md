@@ -124,3 +124,15 @@ resistors put about 12 mV of 2.4 GHz ripple on TGT, so the target moved with the
 the RF source moved by a quarter period the target changed by 0.24 dB and err_db by the same. The
 bench now averages V(TGT) over the 36 RF cycles before done, and the two runs agree within
 0.01 dB.
+
+## Slow trials at ss_hot (open)
+
+At ss_hot the first trial (code 8) is still about 6 dB below its settled output when the
+comparator decides, 60 ns after the code, so the search keeps bits and ends 2.2 dB above the
+target. Two nodes are slow there. The bias pass of `seg_sw` (a thin nFET with its gate at 1.62 V)
+barely conducts once its source nears VBPA, so a new segment's gate approaches VBPA with a long
+tail. The charge that the new segments push onto the gate feed lifts its DC level by about
+0.15 V, which decays in about 50 ns through the feed resistors and raises the switches' on
+resistance meanwhile. In a step run at ss_hot (code 0 to 8, outside CI) a 1 um nfet_01v8_lvt bias
+pass brought the gates to VBPA within 40 ns, but the feed's decay left the output 5 dB low at
+the strobe. This is not fixed, and trim_err at ss_hot is on the pending list.
