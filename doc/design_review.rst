@@ -1,10 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the
-plan, and a second reading of the plan and the specification added three cases (S1 to S3). Each
-fault below is given with its failing case, its severity, the fix and what covers it. Results are
-from the schematic, in the run ``signoff run signoff/squall.toml`` unless a row names another run.
+Faults R1 to R8 were found in the plan before design work, by reviewers who had only the
+specification and the plan. A second reading of the plan and the specification added S1 to S3,
+and R9 was found in this design's own runs. Each fault is given with its failing case, its
+severity, the fix and what covers it. Results are from the schematic, in the run
+``signoff run signoff/squall.toml`` that ``.ci/run`` made on a clean clone, unless a row names
+another run.
 
 .. list-table::
    :header-rows: 1

@@ -67,8 +67,8 @@ make test    # the tests of the measurement code, the logic testbenches and the 
 `make sim` prints `top_dbm`, `target_dbm`, `code`, `pout_dbm` and `err_db`. Other targets are
 `make netlists` (xschem netlists into `build/netlist`), `make logic` (Icarus images into
 `build/logic`), `make lines` (rewrites `design/lines.spice` from `design/lines.py`),
-`make fmax-sweep` (the recorded gate-feed width sweep) and `make plots` (the datasheet's curves,
-from the raw files of the latest `signoff sim` runs at tt). A bench runs alone at one corner with
+`make fmax-sweep` and `make review-runs` (the recorded runs of the design review) and `make plots` (the datasheet's curves,
+from the tt runs of the latest `signoff run`; `PLOTS_RUN` points it at another run folder). A bench runs alone at one corner with
 `signoff sim signoff/squall.toml BENCH --corner tt`.
 
 ## Repository
