@@ -49,8 +49,10 @@ signoff: netlists logic
 fmax-sweep: netlists
 	signoff sim benches/records.toml fmax_sweep --corner tt
 
-# recorded whole runs of the design review: RF phase moved (R4), target 6 dB down at ss_hot (R6)
+# recorded runs of the design review: code sweep at every corner (R2), RF phase moved (R4),
+# target 6 dB down at ss_hot (R6)
 review-runs: netlists logic
+	signoff sim benches/records.toml code_sweep
 	signoff sim benches/records.toml whole_phase --corner tt --samples 0
 	signoff sim benches/records.toml whole_6db --corner ss_hot --samples 0
 

@@ -34,7 +34,11 @@ another run.
      - ``seg_sw`` switches a dummy MIM onto its tap when off. The budget carries a largest step of
        1.02 dB.
      - whole err_db: 0.79 dB at tt, 0.84 ss_cold, 0.01 ff_hot, 0.71 ff_cold, 2.22 dB at ss_hot
-       (missed, pending; see R9). The code sweep 7 to 15 and the model are not yet run.
+       (missed, pending; see R9). Code sweep 7 to 15 at the nominal drive (``make review-runs``):
+       the largest step in the top 6 dB is 1.34 dB at tt, 1.33 ss_hot, 1.43 ss_cold, 1.19 ff_hot
+       and 1.20 ff_cold, each between codes 7 and 8 (8 and 9 at ff_hot). That is above the
+       1.02 dB budget line, because the nominal drive compresses the top codes, so the top 6 dB
+       reaches down to code 7 (pending). The model is not built.
    * - R3
      - high
      - RF coupled onto the enables pushed the thin-oxide buffers above 1.98 V at ff.

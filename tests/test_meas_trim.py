@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from squall_meas import (MeasurementError, error_db, target_dbm, tgt_volts,  # noqa: E402
+from squall_meas import (MeasurementError, error_db, largest_step_db, target_dbm, tgt_volts,  # noqa: E402
                          worst_error_db)
 
 
@@ -49,3 +49,34 @@ def test_missing_or_bad_values():
         tgt_volts(9.0, 0.0)
     with pytest.raises(MeasurementError, match="not a number"):
         tgt_volts("high", 0.1)
+
+
+def test_largest_step_known_answer():
+    # equal segments in the linear range: 20 log((n + 1) / n) between codes n - 1 and n
+    levels = {code: 10 + 20 * math.log10((code + 1) / 16) for code in range(7, 16)}
+    step, lower = largest_step_db(levels)
+    assert lower == 8
+    assert step == pytest.approx(20 * math.log10(10 / 9), abs=1e-9)
+    assert largest_step_db(levels, span_db=3)[1] == 11
+
+
+def test_largest_step_in_either_order_and_sign():
+    levels = {7: 4.0, 8: 5.5, 9: 6.0, 10: 7.1}
+    assert largest_step_db(levels) == (pytest.approx(1.5), 7)
+    reordered = dict(reversed(list(levels.items())))
+    assert largest_step_db(reordered) == (pytest.approx(1.5), 7)
+    levels[9] = 7.6
+    assert largest_step_db(levels) == (pytest.approx(2.1), 8)
+    # a code that gives less than the one below counts by magnitude
+    assert largest_step_db({7: 5.0, 8: 3.0, 9: 4.0}) == (pytest.approx(-2.0), 7)
+
+
+def test_largest_step_rejects_bad_levels():
+    with pytest.raises(MeasurementError):
+        largest_step_db({})
+    with pytest.raises(MeasurementError, match="contiguous"):
+        largest_step_db({7: 1.0, 9: 2.0})
+    with pytest.raises(MeasurementError):
+        largest_step_db({7: 1.0, 8: float("nan")})
+    with pytest.raises(MeasurementError, match="within"):
+        largest_step_db({7: -20.0, 8: 10.0})

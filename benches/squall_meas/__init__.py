@@ -6,4 +6,4 @@ from .compression import Compression, compression_point, drain_efficiency
 from .stress import Device, StressPeaks, find_devices, peaks, read_netlist
 from .twoport import (Extrapolation, fmax_extrapolated, mason_u, mu, mu_min, s_from_y,
                       y_from_s, y_parameters)
-from .trim import error_db, target_dbm, tgt_volts, worst_error_db
+from .trim import error_db, largest_step_db, target_dbm, tgt_volts, worst_error_db

@@ -20,6 +20,26 @@ def worst_error_db(errors):
     return max(abs(_finite(value, f"trim error {index}")) for index, value in enumerate(errors))
 
 
+def largest_step_db(levels, span_db=6.0):
+    """Largest step between neighbouring codes whose output lies within span_db of the top.
+
+    levels maps each code to its output power in dBm and must hold every code from the lowest
+    to the highest given. Returns (step_db, lower_code).
+    """
+    if not levels:
+        raise MeasurementError("no code levels given")
+    codes = sorted(int(code) for code in levels)
+    if codes != list(range(codes[0], codes[-1] + 1)):
+        raise MeasurementError(f"codes {codes} are not contiguous")
+    power = {int(code): _finite(value, f"level of code {code}") for code, value in levels.items()}
+    top = power[codes[-1]]
+    steps = [(power[code + 1] - power[code], code) for code in codes[:-1]
+             if power[code] >= top - span_db and power[code + 1] >= top - span_db]
+    if not steps:
+        raise MeasurementError(f"fewer than two codes lie within {span_db} dB of the top")
+    return max(steps, key=lambda item: abs(item[0]))
+
+
 def tgt_volts(target_dbm, k_tap, tgtref=TGTREF, r=R_LOAD):
     """V(TGT) that sets a target output power, tgtref + 2 k_tap sqrt(P r)."""
     target = _finite(target_dbm, "target")
