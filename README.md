@@ -84,9 +84,8 @@ from the tt runs of the latest `signoff run`; `PLOTS_RUN` points it at another r
 
 ## Speed
 
-Measured on this project's 8-core machine: `.ci/run` on a clean clone took 13.7 minutes of wall
-time and 79 CPU-minutes, with two recorded `whole` runs of the design review running beside it.
-The `whole` bench takes about 5 CPU-minutes at tt (`signoff sim signoff/squall.toml whole --corner
-tt --samples 0`, 4 min 53 s of user time), above its aim of 3. Once some segments are off under
-full drive, ngspice takes 4 to 5 ps steps. KLU and a trtol of 20 are already used, and only the
-output, the target pin, the code and done are saved.
+Measured on this project's 8-core machine: `.ci/run` on a clean clone took 11.0 minutes of wall
+time and 71 CPU-minutes. The `whole` bench takes about 5 CPU-minutes at tt (4 min 53 s of user
+time for `signoff sim signoff/squall.toml whole --corner tt --samples 0`), above its aim of 3.
+Once some segments are off under full drive, ngspice takes 4 to 5 ps steps. KLU and a trtol of
+20 are already used, and only the output, the target pin, the code and done are saved.
