@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 """Output power at codes 7 to 15 at the nominal drive, and the largest step in the top 6 dB."""
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import whole  # noqa: E402
-from spice_run import run_ngspice  # noqa: E402
+from spice_run import environment, run_ngspice  # noqa: E402
 from squall_meas import MeasurementError, largest_step_db, read_plot  # noqa: E402
 
 CODES = range(7, 16)
@@ -22,14 +21,8 @@ def code_deck(header, netlist, code):
 
 
 def main():
-    needed = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
-    missing = [name for name in needed if name not in os.environ]
-    if missing:
-        print(f"code_sweep: {', '.join(missing)} not set; run through signoff", file=sys.stderr)
-        return 1
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     try:
+        folder, header, netlist = environment()
         levels, moved = {}, {}
         for code in CODES:
             run_ngspice(folder, f"code{code}", code_deck(header, netlist, code), ["whole.raw"])

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from squall_meas import (MeasurementError, NetlistError, fmax_extrapolated,  # noqa: E402
                          mason_u, read_plot, y_parameters)
-from spice_run import BenchError, check_log, run_ngspice  # noqa: E402,F401
+from spice_run import BenchError, check_log, environment, run_ngspice  # noqa: E402,F401
 
 ROOT = Path(__file__).resolve().parents[1]
 LINES = ROOT / "design" / "lines.spice"
@@ -288,14 +288,6 @@ def figures(result):
         if not np.isfinite(value):
             raise MeasurementError(f"{name} is {value}")
     return values
-
-
-def environment():
-    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"{', '.join(missing)} not set; run through signoff sim")
-    return [os.environ[name] for name in names]
 
 
 def main():

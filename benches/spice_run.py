@@ -1,4 +1,5 @@
 """Batch ngspice runs for the command benches."""
+import os
 import subprocess
 from pathlib import Path
 
@@ -12,6 +13,16 @@ set ng_nomodcheck
 
 class BenchError(MeasurementError):
     """A simulation that failed or left no result."""
+
+
+def environment(*extra):
+    """Run folder, kit header and cell netlist that signoff passes, then any extra variables."""
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", *extra]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set; run through signoff sim")
+    values = [os.environ[name] for name in names]
+    return [Path(values[0])] + values[1:]
 
 
 def check_log(text, name):

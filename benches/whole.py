@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 """Whole-circuit trim run: the top level with every segment enabled, then a search from reset."""
 import argparse
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spice_run import BenchError, run_ngspice  # noqa: E402
+from spice_run import BenchError, environment, run_ngspice  # noqa: E402
 from squall_meas import (MeasurementError, average, error_db, phasor, power_dbm,  # noqa: E402
                          read_plot, target_dbm, tgt_volts)
 
@@ -164,15 +163,9 @@ def arguments():
 
 def main():
     options = arguments()
-    needed = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"]
-    missing = [name for name in needed if name not in os.environ]
-    if missing:
-        print(f"whole: {', '.join(missing)} not set; run through signoff", file=sys.stderr)
-        return 1
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
     try:
+        folder, header, netlist, vdd = environment("SIGNOFF_VDD")
+        vdd = float(vdd)
         cosim = cosim_copy(folder)
 
         # top level with every segment enabled

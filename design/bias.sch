@@ -37,7 +37,7 @@ C {devices/lab_pin.sym} 1480 -30 0 1 {name=l13 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1440 0 0 0 {name=l14 sig_type=std_logic lab=PM}
 C {devices/lab_pin.sym} 1480 30 0 1 {name=l15 sig_type=std_logic lab=VBPA}
 C {devices/lab_pin.sym} 1480 0 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {15 units, 300 uA, recharges VBPA within 20 ns after a trial enables 8 segments} 1520 -60 0 0 0.2 0.2 {}
+T {15 units, 300 uA; enabling 8 segments draws about 3 pC from VBPA, which this current returns in 10 ns} 1520 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 220 0 0 {name=M5 W=12 L=1 nf=3 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 190 0 1 {name=l17 sig_type=std_logic lab=VDD}

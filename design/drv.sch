@@ -33,7 +33,7 @@ C {sky130_fd_pr/res_high_po.sym} 620 220 0 0 {name=R2 W=0.35 L=1 model=res_high_
 C {devices/lab_pin.sym} 620 190 0 1 {name=l11 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 620 250 0 1 {name=l12 sig_type=std_logic lab=T}
 C {devices/lab_pin.sym} 600 220 0 0 {name=l13 sig_type=std_logic lab=VSS}
-T {1 kohm bias feed at the grounded end of the termination, settles the gate in 10 ns} 680 160 0 0 0.2 0.2 {}
+T {2 kohm bias feed at the grounded end of the termination, settles the gate in about 20 ns} 680 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 220 0 0 {name=M1 W=40 L=0.15 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1060 190 0 1 {name=l14 sig_type=std_logic lab=X}

@@ -80,7 +80,7 @@ C {sky130_fd_pr/res_high_po.sym} 200 660 0 0 {name=R3 W=0.35 L=5 model=res_high_
 C {devices/lab_pin.sym} 200 630 0 1 {name=l38 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 200 690 0 1 {name=l39 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 180 660 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {5 kohm bias feed, so the gate follows disturbances of the feed dc level within a few ns} 260 600 0 0 0.2 0.2 {}
+T {5.7 kohm bias feed, so the gate follows disturbances of the feed dc level within a few ns} 260 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 660 0 0 {name=M6 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 640 630 0 1 {name=l41 sig_type=std_logic lab=VBPA}

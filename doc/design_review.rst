@@ -22,7 +22,7 @@ another run.
      - The series switch in ``seg_sw`` clipped the segment gate at ss_cold (P1dB near 2 dBm) and
        its Vgd reached 2.05 to 2.13 V at ff_hot.
      - The feed sits at 0.3 V (VBFEED), the switch gate is fed through 56 kohm so it follows its
-       channel, and a MIM and the segment's own 5 kohm bias resistor sit behind the switch.
+       channel, and a MIM and the segment's own 5.7 kohm bias resistor sit behind the switch.
      - pa_comp p1db: 10.7 dBm at ss_cold, 9.0 dBm at ss_hot. pa_comp at ff_hot: worst Vgd on the
        RF path 1.76 V (``xdut.xpa.xsw16.xm5``, the series switch), worst Vgd overall 1.98 V
        (``xdut.xbuf_en14.x0``, an enable buffer at the rail). The large-signal ``seg_sw`` run at
@@ -45,7 +45,8 @@ another run.
      - The enable inverters, pull-down and dummy switch of ``seg_sw`` are g5v0d10v5, with an RC
        filter at the enable input and MIMs on the inner enable nodes.
      - pa_comp at ff_hot and ff_cold: worst device ``xdut.xbuf_en14.x0`` or ``xbuf_en15``, 1.98 V
-       printed to 1 mV (1.98000 V unrounded), enable ripple 17 uV at ff_hot and 14 uV at ff_cold.
+       printed to 1 mV (1.980008 and 1.980007 V unrounded, 8 uV above the limit), enable ripple
+       17 uV at ff_hot and 14 uV at ff_cold, held by the project's own row to at most 0.1 mV.
    * - R4
      - medium
      - The detector's 2.4 GHz ripple was sampled at a fixed RF phase, worth up to 0.48 dB.
@@ -112,7 +113,7 @@ another run.
        was strobed 40 ns after each trial, so trials read low and the search kept bits (1.8 dB
        at tt).
      - The comparator is strobed 60 ns after each trial, VBPA and the feed level are held by
-       lower impedances, and the bias resistor of each segment is 5 kohm.
+       lower impedances, and the bias resistor of each segment is 5.7 kohm.
      - whole: 0.79 dB at tt. At ss_hot the first trial is still about 6 dB low at the strobe,
        because the bias pass and the feed's DC level recover slowly there, and the error is
        2.22 dB (open, pending).

@@ -67,7 +67,9 @@ buffers and the idle comparator hold rail nodes, so their peak is the supply its
 | ff_hot | 1.10 V | 1.76 V | series switch of segment 16 | 1.98 V |
 | ff_cold | 0.98 V | 1.77 V | series switch of segment 16 | 1.98 V |
 
-The RF path is the driver and the power cell with its switches. The limit is 1.98 V.
+The RF path is the driver and the power cell with its switches. The limit is 1.98 V. Figures
+are printed to 1 mV; unrounded, the rail-held buffers reach 1.980008 V at ff_hot and 1.980007 V
+at ff_cold, and their output ripple is at most 0.022 mV.
 
 ## Curves
 

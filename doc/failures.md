@@ -1,7 +1,8 @@
 # Design failures
 
 Each entry is a failure met while building the first-cut circuit, with its cause and the fix
-that stands. Figures are from schematic runs at the corner named.
+that stands. Figures are from the schematic, in `signoff sim` runs of the bench named at the
+corner named during design, unless the entry names another run.
 
 ## Driver common-source device in triode
 
@@ -85,16 +86,16 @@ the older one in /usr/bin.
 The first `whole` run measured a top level of -62.6 dBm. The driver's gate was biased through
 19 kohm into 10 pF of DC-blocking and termination capacitance, and VBPA charged 5 pF from 60 uA,
 so the output took about 400 ns to reach its level. The gate bias now enters at the grounded end
-of the termination through 1 kohm, and VBPA is fed with 300 uA.
+of the termination through 2 kohm, and VBPA is fed with 300 uA.
 
 ## Charge pushed onto the gate feed when segments are enabled
 
 Enabling a segment raises its gate from 0 V to VBPA, and its coupling capacitor pushes about
 0.3 pC through the series switch onto the gate feed. With 15 segments this lifted the feed's DC
 level by about 0.2 V and disturbed the gate bias of every other segment through its own coupling
-capacitor. The feed recovered through 12 kohm, so the output crept by more than 1 dB over 200 ns.
+capacitor. The feed recovered through about 13 kohm, so the output crept by more than 1 dB over 200 ns.
 The feed is now held at 0.3 V by 1 kohm at 300 uA behind a 2 kohm feed resistor, and each
-segment's bias resistor is 5 kohm instead of 19 kohm, so a gate follows the feed's disturbances
+segment's bias resistor is 5.7 kohm instead of 19 kohm, so a gate follows the feed's disturbances
 within a few nanoseconds.
 
 ## Comparator strobed before the trial had settled
@@ -109,7 +110,7 @@ ends the strobe clock. The search keeps its 12 clocks.
 ## Gate bias that rises with drive
 
 The bias pass device in `seg_sw` (0.42 um) is weakly on, so it rectifies part of the RF that the
-5 kohm bias resistor passes and lifts each enabled segment's gate by up to 0.1 V at full drive,
+5.7 kohm bias resistor passes and lifts each enabled segment's gate by up to 0.1 V at full drive,
 which delays gain compression. Its time constant is long at ss_hot, where the top level was
 still moving 0.06 dB in 15 ns after 120 ns. A 4 um pass device that does not rectify settled
 within 60 ns, but with the replica at 25 uA/um P1dB fell to 9.1 dBm at tt and 7.6 dBm at
