@@ -47,11 +47,12 @@ def logical_lines(text):
 
 
 def segment_devices(text, cell=CELL, segments=SEGMENTS):
-    """Instance name and the model with its parameters of every segment device of cell.
+    """Fingers of every segment device of cell, as (instance, drain first, model and parameters).
 
-    A segment device is a kit nfet_01v8 with drain D<k>, gate G<k> and source and bulk VSS.
-    Every segment must be present once and all must carry the same model and parameters,
-    because the unit cell stands for each of them.
+    A segment device is a kit nfet_01v8 with gate G<k>, one diffusion on D<k> and the other
+    and the bulk on VSS. An extracted layout gives one device a finger, with drain and source
+    in either order. Every segment must have the same fingers, because the unit cell stands
+    for each of them.
     """
     body = None
     for line in logical_lines(text):
@@ -76,15 +77,20 @@ def segment_devices(text, cell=CELL, segments=SEGMENTS):
         if not tokens[0].lower().startswith("x") or len(tokens) < 6:
             continue
         drain, gate, source, bulk = (token.lower() for token in tokens[1:5])
-        if tokens[5].lower() != DEVICE or source != "vss" or bulk != "vss":
+        if tokens[5].lower() != DEVICE or bulk != "vss":
             continue
         match = re.fullmatch(r"g(\d+)", gate)
-        if not match or drain != f"d{match.group(1)}":
+        if not match:
             continue
-        index = int(match.group(1))
-        if index in found:
-            raise NetlistError(f"{cell} has two devices on G{index}")
-        found[index] = (tokens[0], " ".join(tokens[5:]))
+        tap = f"d{match.group(1)}"
+        if (drain, source) == (tap, "vss"):
+            drain_first = True
+        elif (drain, source) == ("vss", tap):
+            drain_first = False
+        else:
+            continue
+        found.setdefault(int(match.group(1)), []).append(
+            (tokens[0], drain_first, " ".join(tokens[5:])))
 
     missing = [index for index in range(1, segments + 1) if index not in found]
     if missing:
@@ -94,12 +100,14 @@ def segment_devices(text, cell=CELL, segments=SEGMENTS):
     extra = sorted(set(found) - set(range(1, segments + 1)))
     if extra:
         raise NetlistError(f"{cell} has segment devices beyond {segments}: G{extra[0]}")
-    reference = found[1][1]
+
+    def signature(fingers):
+        return sorted(model.lower() for _, _, model in fingers)
+
+    reference = signature(found[1])
     for index in range(2, segments + 1):
-        if found[index][1].lower() != reference.lower():
-            raise NetlistError(
-                f"segment {index} of {cell} differs from segment 1: "
-                f"{found[index][1]!r} against {reference!r}")
+        if signature(found[index]) != reference:
+            raise NetlistError(f"segment {index} of {cell} differs from segment 1")
     return [found[index] for index in range(1, segments + 1)]
 
 
@@ -151,9 +159,11 @@ def array_circuit():
             + ["", "* segments", f"xcore {gates}", f"+ {drains} 0 {CELL}"])
 
 
-def unit_circuit(device):
-    name, model = device
-    return ["xrf gin p finger", f"{name} dout p 0 0 {model}"]
+def unit_circuit(fingers):
+    lines = ["xrf gin p finger"]
+    for name, drain_first, model in fingers:
+        lines.append(f"{name} dout p 0 0 {model}" if drain_first else f"{name} 0 p dout 0 {model}")
+    return lines
 
 
 def twoport_deck(title, includes, circuit, name, device_paths):
@@ -205,10 +215,21 @@ def measure_twoport(folder, name):
         raise MeasurementError(f"{name}: {error}") from None
 
 
-def measure_bias(folder, name, count):
+def measure_bias(folder, name, groups):
+    """Total drain current and the current of each segment, summed over its fingers.
+
+    The kit model reports a finger's current as a magnitude, whichever diffusion is its drain.
+    """
     plot = read_plot(Path(folder) / f"{name}_bias.raw")
     total = -float(plot["i(vdrain)"].real[0])
-    ids = np.array([float(plot[f"id{k}"].real[0]) for k in range(1, count + 1)])
+    ids, k = [], 1
+    for group in groups:
+        current = 0.0
+        for _ in group:
+            current += float(plot[f"id{k}"].real[0])
+            k += 1
+        ids.append(current)
+    ids = np.array(ids)
     if not (np.isfinite(total) and total > 0 and np.all(ids > 0)):
         raise MeasurementError(f"{name}: no drain current at the bias point")
     return total, ids
@@ -239,16 +260,17 @@ def measure(folder, header, netlist, lines=LINES):
     run_ngspice(folder, "feed", feed_deck([kit, feeds]), ["feed.raw"])
     run_ngspice(folder, "array",
                 twoport_deck("fmax array", [kit, cells, feeds], array_circuit(), "array",
-                             [f"xcore.{name.lower()}" for name, _ in devices]),
+                             [f"xcore.{name.lower()}" for group in devices
+                              for name, _, _ in group]),
                 ["array_bias.raw", "array_port1.raw", "array_port2.raw"])
     run_ngspice(folder, "unit",
                 twoport_deck("fmax unit", [kit, feeds], unit_circuit(devices[0]),
-                             "unit", [devices[0][0].lower()]),
+                             "unit", [name.lower() for name, _, _ in devices[0]]),
                 ["unit_bias.raw", "unit_port1.raw", "unit_port2.raw"])
 
     feed, centre, finger = measure_feed(folder)
-    array_total, array_ids = measure_bias(folder, "array", SEGMENTS)
-    unit_total, _ = measure_bias(folder, "unit", 1)
+    array_total, array_ids = measure_bias(folder, "array", devices)
+    unit_total, _ = measure_bias(folder, "unit", devices[:1])
     array = measure_twoport(folder, "array")
     unit = measure_twoport(folder, "unit")
     return {

@@ -52,10 +52,6 @@ C {devices/lab_pin.sym} 600 0 0 0 {name=l6 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 640 30 0 1 {name=l7 sig_type=std_logic lab=M1}
 C {devices/lab_pin.sym} 640 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {cascode, 3.2x wider to keep the thin drain above 0.3 V at peak current} 680 -60 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1040 0 0 0 {name=CW1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1040 -30 0 1 {name=l9 sig_type=std_logic lab=M1}
-C {devices/lab_pin.sym} 1040 30 0 1 {name=l10 sig_type=std_logic lab=VSS}
-T {wire load estimate, thin drain to cascode source} 1100 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 0 0 0 {name=MN2 W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1480 -30 0 1 {name=l11 sig_type=std_logic lab=M2}
@@ -68,9 +64,6 @@ C {devices/lab_pin.sym} 1900 -30 0 1 {name=l15 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 1860 0 0 0 {name=l16 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 1900 30 0 1 {name=l17 sig_type=std_logic lab=M2}
 C {devices/lab_pin.sym} 1900 0 0 1 {name=l18 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2300 0 0 0 {name=CW2 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2300 -30 0 1 {name=l19 sig_type=std_logic lab=M2}
-C {devices/lab_pin.sym} 2300 30 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 200 220 0 0 {name=MN3 W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 190 0 1 {name=l21 sig_type=std_logic lab=M3}
@@ -83,9 +76,6 @@ C {devices/lab_pin.sym} 640 190 0 1 {name=l25 sig_type=std_logic lab=D3}
 C {devices/lab_pin.sym} 600 220 0 0 {name=l26 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 640 250 0 1 {name=l27 sig_type=std_logic lab=M3}
 C {devices/lab_pin.sym} 640 220 0 1 {name=l28 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1040 220 0 0 {name=CW3 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1040 190 0 1 {name=l29 sig_type=std_logic lab=M3}
-C {devices/lab_pin.sym} 1040 250 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 220 0 0 {name=MN4 W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1480 190 0 1 {name=l31 sig_type=std_logic lab=M4}
@@ -98,9 +88,6 @@ C {devices/lab_pin.sym} 1900 190 0 1 {name=l35 sig_type=std_logic lab=D4}
 C {devices/lab_pin.sym} 1860 220 0 0 {name=l36 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 1900 250 0 1 {name=l37 sig_type=std_logic lab=M4}
 C {devices/lab_pin.sym} 1900 220 0 1 {name=l38 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2300 220 0 0 {name=CW4 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2300 190 0 1 {name=l39 sig_type=std_logic lab=M4}
-C {devices/lab_pin.sym} 2300 250 0 1 {name=l40 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 200 440 0 0 {name=MN5 W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 410 0 1 {name=l41 sig_type=std_logic lab=M5}
@@ -113,9 +100,6 @@ C {devices/lab_pin.sym} 640 410 0 1 {name=l45 sig_type=std_logic lab=D5}
 C {devices/lab_pin.sym} 600 440 0 0 {name=l46 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 640 470 0 1 {name=l47 sig_type=std_logic lab=M5}
 C {devices/lab_pin.sym} 640 440 0 1 {name=l48 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1040 440 0 0 {name=CW5 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1040 410 0 1 {name=l49 sig_type=std_logic lab=M5}
-C {devices/lab_pin.sym} 1040 470 0 1 {name=l50 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 440 0 0 {name=MN6 W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1480 410 0 1 {name=l51 sig_type=std_logic lab=M6}
@@ -128,9 +112,6 @@ C {devices/lab_pin.sym} 1900 410 0 1 {name=l55 sig_type=std_logic lab=D6}
 C {devices/lab_pin.sym} 1860 440 0 0 {name=l56 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 1900 470 0 1 {name=l57 sig_type=std_logic lab=M6}
 C {devices/lab_pin.sym} 1900 440 0 1 {name=l58 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2300 440 0 0 {name=CW6 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2300 410 0 1 {name=l59 sig_type=std_logic lab=M6}
-C {devices/lab_pin.sym} 2300 470 0 1 {name=l60 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 200 660 0 0 {name=MN7 W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 630 0 1 {name=l61 sig_type=std_logic lab=M7}
@@ -143,9 +124,6 @@ C {devices/lab_pin.sym} 640 630 0 1 {name=l65 sig_type=std_logic lab=D7}
 C {devices/lab_pin.sym} 600 660 0 0 {name=l66 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 640 690 0 1 {name=l67 sig_type=std_logic lab=M7}
 C {devices/lab_pin.sym} 640 660 0 1 {name=l68 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1040 660 0 0 {name=CW7 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1040 630 0 1 {name=l69 sig_type=std_logic lab=M7}
-C {devices/lab_pin.sym} 1040 690 0 1 {name=l70 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 660 0 0 {name=MN8 W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1480 630 0 1 {name=l71 sig_type=std_logic lab=M8}
@@ -158,9 +136,6 @@ C {devices/lab_pin.sym} 1900 630 0 1 {name=l75 sig_type=std_logic lab=D8}
 C {devices/lab_pin.sym} 1860 660 0 0 {name=l76 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 1900 690 0 1 {name=l77 sig_type=std_logic lab=M8}
 C {devices/lab_pin.sym} 1900 660 0 1 {name=l78 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2300 660 0 0 {name=CW8 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2300 630 0 1 {name=l79 sig_type=std_logic lab=M8}
-C {devices/lab_pin.sym} 2300 690 0 1 {name=l80 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 200 880 0 0 {name=MN9 W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 850 0 1 {name=l81 sig_type=std_logic lab=M9}
@@ -173,9 +148,6 @@ C {devices/lab_pin.sym} 640 850 0 1 {name=l85 sig_type=std_logic lab=D9}
 C {devices/lab_pin.sym} 600 880 0 0 {name=l86 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 640 910 0 1 {name=l87 sig_type=std_logic lab=M9}
 C {devices/lab_pin.sym} 640 880 0 1 {name=l88 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1040 880 0 0 {name=CW9 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1040 850 0 1 {name=l89 sig_type=std_logic lab=M9}
-C {devices/lab_pin.sym} 1040 910 0 1 {name=l90 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 880 0 0 {name=MN10 W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1480 850 0 1 {name=l91 sig_type=std_logic lab=M10}
@@ -188,9 +160,6 @@ C {devices/lab_pin.sym} 1900 850 0 1 {name=l95 sig_type=std_logic lab=D10}
 C {devices/lab_pin.sym} 1860 880 0 0 {name=l96 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 1900 910 0 1 {name=l97 sig_type=std_logic lab=M10}
 C {devices/lab_pin.sym} 1900 880 0 1 {name=l98 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2300 880 0 0 {name=CW10 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2300 850 0 1 {name=l99 sig_type=std_logic lab=M10}
-C {devices/lab_pin.sym} 2300 910 0 1 {name=l100 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1100 0 0 {name=MN11 W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 1070 0 1 {name=l101 sig_type=std_logic lab=M11}
@@ -203,9 +172,6 @@ C {devices/lab_pin.sym} 640 1070 0 1 {name=l105 sig_type=std_logic lab=D11}
 C {devices/lab_pin.sym} 600 1100 0 0 {name=l106 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 640 1130 0 1 {name=l107 sig_type=std_logic lab=M11}
 C {devices/lab_pin.sym} 640 1100 0 1 {name=l108 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1040 1100 0 0 {name=CW11 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1040 1070 0 1 {name=l109 sig_type=std_logic lab=M11}
-C {devices/lab_pin.sym} 1040 1130 0 1 {name=l110 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 1100 0 0 {name=MN12 W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1480 1070 0 1 {name=l111 sig_type=std_logic lab=M12}
@@ -218,9 +184,6 @@ C {devices/lab_pin.sym} 1900 1070 0 1 {name=l115 sig_type=std_logic lab=D12}
 C {devices/lab_pin.sym} 1860 1100 0 0 {name=l116 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 1900 1130 0 1 {name=l117 sig_type=std_logic lab=M12}
 C {devices/lab_pin.sym} 1900 1100 0 1 {name=l118 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2300 1100 0 0 {name=CW12 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2300 1070 0 1 {name=l119 sig_type=std_logic lab=M12}
-C {devices/lab_pin.sym} 2300 1130 0 1 {name=l120 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1320 0 0 {name=MN13 W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 1290 0 1 {name=l121 sig_type=std_logic lab=M13}
@@ -233,9 +196,6 @@ C {devices/lab_pin.sym} 640 1290 0 1 {name=l125 sig_type=std_logic lab=D13}
 C {devices/lab_pin.sym} 600 1320 0 0 {name=l126 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 640 1350 0 1 {name=l127 sig_type=std_logic lab=M13}
 C {devices/lab_pin.sym} 640 1320 0 1 {name=l128 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1040 1320 0 0 {name=CW13 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1040 1290 0 1 {name=l129 sig_type=std_logic lab=M13}
-C {devices/lab_pin.sym} 1040 1350 0 1 {name=l130 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 1320 0 0 {name=MN14 W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1480 1290 0 1 {name=l131 sig_type=std_logic lab=M14}
@@ -248,9 +208,6 @@ C {devices/lab_pin.sym} 1900 1290 0 1 {name=l135 sig_type=std_logic lab=D14}
 C {devices/lab_pin.sym} 1860 1320 0 0 {name=l136 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 1900 1350 0 1 {name=l137 sig_type=std_logic lab=M14}
 C {devices/lab_pin.sym} 1900 1320 0 1 {name=l138 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2300 1320 0 0 {name=CW14 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2300 1290 0 1 {name=l139 sig_type=std_logic lab=M14}
-C {devices/lab_pin.sym} 2300 1350 0 1 {name=l140 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1540 0 0 {name=MN15 W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 1510 0 1 {name=l141 sig_type=std_logic lab=M15}
@@ -263,9 +220,6 @@ C {devices/lab_pin.sym} 640 1510 0 1 {name=l145 sig_type=std_logic lab=D15}
 C {devices/lab_pin.sym} 600 1540 0 0 {name=l146 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 640 1570 0 1 {name=l147 sig_type=std_logic lab=M15}
 C {devices/lab_pin.sym} 640 1540 0 1 {name=l148 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1040 1540 0 0 {name=CW15 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1040 1510 0 1 {name=l149 sig_type=std_logic lab=M15}
-C {devices/lab_pin.sym} 1040 1570 0 1 {name=l150 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 1540 0 0 {name=MN16 W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1480 1510 0 1 {name=l151 sig_type=std_logic lab=M16}
@@ -278,9 +232,6 @@ C {devices/lab_pin.sym} 1900 1510 0 1 {name=l155 sig_type=std_logic lab=D16}
 C {devices/lab_pin.sym} 1860 1540 0 0 {name=l156 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 1900 1570 0 1 {name=l157 sig_type=std_logic lab=M16}
 C {devices/lab_pin.sym} 1900 1540 0 1 {name=l158 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2300 1540 0 0 {name=CW16 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2300 1510 0 1 {name=l159 sig_type=std_logic lab=M16}
-C {devices/lab_pin.sym} 2300 1570 0 1 {name=l160 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1760 0 0 {name=MDNL W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 1730 0 1 {name=l161 sig_type=std_logic lab=XDL}

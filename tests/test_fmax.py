@@ -75,14 +75,44 @@ def fet_y(frequency):
 
 def test_segment_devices_reads_every_segment_in_order():
     devices = fmax.segment_devices(core_netlist(order=range(16, 0, -1)))
-    assert [name for name, _ in devices] == [f"XMN{k}" for k in range(1, 17)]
-    assert devices[0][1] == "sky130_fd_pr__nfet_01v8 " + DEVICE_PARAMETERS
+    assert [[name for name, _, _ in fingers] for fingers in devices] == \
+        [[f"XMN{k}"] for k in range(1, 17)]
+    assert devices[0][0][2] == "sky130_fd_pr__nfet_01v8 " + DEVICE_PARAMETERS
 
 
 def test_unit_uses_the_segment_device_line():
     device = fmax.segment_devices(core_netlist())[0]
     assert fmax.unit_circuit(device) == [
         "xrf gin p finger", "XMN1 dout p 0 0 sky130_fd_pr__nfet_01v8 " + DEVICE_PARAMETERS]
+
+
+def extracted_netlist(swap=()):
+    # one device a finger, as Magic extracts them, with drain and source in either order
+    ports = " ".join([f"G{k}" for k in range(1, 17)] + [f"D{k}" for k in range(1, 17)])
+    lines = ["* extracted", f".subckt pa_core_cs {ports} VSS"]
+    for k in range(1, 17):
+        for finger in range(2):
+            flipped = (k, finger) in swap or finger == 1
+            ends = f"VSS G{k} D{k}" if flipped else f"D{k} G{k} VSS"
+            lines.append(f"X{k}_{finger} {ends} VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15")
+    lines.append(".ends pa_core_cs")
+    return "\n".join(lines) + "\n"
+
+
+def test_segment_devices_group_the_fingers_of_each_segment():
+    devices = fmax.segment_devices(extracted_netlist())
+    assert len(devices) == 16
+    assert [(name, drain_first) for name, drain_first, _ in devices[6]] == \
+        [("X7_0", True), ("X7_1", False)]
+    assert fmax.unit_circuit(devices[0]) == [
+        "xrf gin p finger", "X1_0 dout p 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15",
+        "X1_1 0 p dout 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15"]
+
+
+def test_segment_devices_fail_on_a_segment_with_a_finger_missing():
+    text = extracted_netlist().replace("X9_1 VSS G9 D9 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15\n", "")
+    with pytest.raises(NetlistError, match="segment 9 .* differs"):
+        fmax.segment_devices(text)
 
 
 def test_segment_devices_fail_without_the_cell():
@@ -204,16 +234,27 @@ def test_measure_bias_reads_the_drain_current(tmp_path):
     names = ["i(vdrain)"] + [f"id{k}" for k in range(1, 17)]
     write_raw(tmp_path / "array_bias.raw", "Operating Point", names,
               [[-sum(ids)]] + [[value] for value in ids], False)
-    total, currents = fmax.measure_bias(tmp_path, "array", 16)
+    total, currents = fmax.measure_bias(tmp_path, "array", [["finger"]] * 16)
     assert total == pytest.approx(sum(ids))
     assert currents.min() == pytest.approx(0.6e-3) and currents.max() == pytest.approx(0.615e-3)
+
+
+def test_measure_bias_sums_the_fingers_of_a_segment(tmp_path):
+    # two segments of two fingers: 1 + 2 and 3 + 5 uA
+    ids = [1e-6, 2e-6, 3e-6, 5e-6]
+    names = ["i(vdrain)"] + [f"id{k}" for k in range(1, 5)]
+    write_raw(tmp_path / "array_bias.raw", "Operating Point", names,
+              [[-sum(ids)]] + [[value] for value in ids], False)
+    total, currents = fmax.measure_bias(tmp_path, "array", [["a", "b"], ["c", "d"]])
+    assert total == pytest.approx(11e-6)
+    assert list(currents) == pytest.approx([3e-6, 8e-6])
 
 
 def test_measure_bias_fails_when_the_device_is_off(tmp_path):
     write_raw(tmp_path / "unit_bias.raw", "Operating Point", ["i(vdrain)", "id1"],
               [[0.0], [0.0]], False)
     with pytest.raises(MeasurementError, match="no drain current"):
-        fmax.measure_bias(tmp_path, "unit", 1)
+        fmax.measure_bias(tmp_path, "unit", [["finger"]])
 
 
 # deck and log

@@ -6,9 +6,10 @@ ROOT = Path(__file__).resolve().parents[1]
 
 
 def test_committed_lines_match_generator(tmp_path):
+    # lines.py draws the layout and extracts it with Magic, so a missing Magic fails here
     fresh = tmp_path / "lines.spice"
     subprocess.run([sys.executable, str(ROOT / "design" / "lines.py"), str(fresh)], check=True,
-                   timeout=60)
+                   timeout=600)
     assert fresh.read_text() == (ROOT / "design" / "lines.spice").read_text(), \
         "design/lines.spice differs from design/lines.py; run make lines"
 
