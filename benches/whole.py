@@ -23,9 +23,9 @@ BACKOFF_DB = 3.0
 CLOCK = 40e-9
 RESET_RELEASE = 5e-9
 START_RISE = 6e-9
-# the first clock edge after START_RISE samples it, and done follows 12 clocks later
+# the first clock edge after START_RISE samples it, and done follows 16 clocks later
 START_EDGE = 10e-9
-DONE_EXPECTED = START_EDGE + 12 * CLOCK
+DONE_EXPECTED = START_EDGE + 16 * CLOCK
 SETTLE = 40e-9
 WINDOW = 36 / F0
 

@@ -3,7 +3,7 @@
 .subckt omatch DRN RFOUT VDD VSS
 
 * choke, resonates the drain capacitance; 4.2 ohm of series loss drops about 0.1 V dc
-XL1 VDD DRN ind l=2.7n
+XL1 VDD DRN ind l=1.8n
 
 * dc block, 5 pF
 XC1 DRN MID sky130_fd_pr__cap_mim_m3_1 w=50 l=50 MF=1 m=1

@@ -1,8 +1,9 @@
 .subckt pa_cell GIN DOUT EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 EN8 EN9 EN10 EN11 EN12 EN13 EN14 EN15
 + VBFEED VBPA VCAS VDD VSS
 
-* feed dc level
-xrfeed VBFEED GC VSS sky130_fd_pr__res_high_po w=0.35 l=1
+* feed dc level, about 1 kohm: lower values load the feed at RF, higher ones slow its
+* return after a code change
+xrfeed VBFEED GC VSS sky130_fd_pr__res_high_po w=0.69 l=1
 
 * gate feed, centre fed
 xgc GIN GC VSS gate_conn

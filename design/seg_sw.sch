@@ -80,14 +80,14 @@ C {sky130_fd_pr/res_high_po.sym} 200 660 0 0 {name=R3 W=0.35 L=5 model=res_high_
 C {devices/lab_pin.sym} 200 630 0 1 {name=l38 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 200 690 0 1 {name=l39 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 180 660 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {5.7 kohm bias feed, so the gate follows disturbances of the feed dc level within a few ns} 260 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 660 0 0 {name=M6 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {5.7 kohm bias feed; lower values load the gate feed at RF} 260 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 660 0 0 {name=M6 W=4 L=0.35 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 640 630 0 1 {name=l41 sig_type=std_logic lab=VBPA}
 C {devices/lab_pin.sym} 600 660 0 0 {name=l42 sig_type=std_logic lab=ENI}
 C {devices/lab_pin.sym} 640 690 0 1 {name=l43 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 640 660 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {bias pass, opens VBPA when off; narrow, so it rectifies some of the RF that R3 passes and lifts the gate with drive} 680 600 0 0 0.2 0.2 {}
+T {bias pass, low vt and 4 um so it still conducts at ss_cold with its source at VBPA (about 2 kohm there); C7 keeps RF off it, so it does not rectify} 680 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 660 0 0 {name=M7 W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1060 630 0 1 {name=l45 sig_type=std_logic lab=OUT}
@@ -110,3 +110,7 @@ C {devices/capa.sym} 620 880 0 0 {name=C3 m=1 value=5f footprint=1206 device="ce
 C {devices/lab_pin.sym} 620 850 0 1 {name=l55 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 620 910 0 1 {name=l56 sig_type=std_logic lab=VSS}
 T {wire load estimate, switch to segment gate} 680 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 880 0 0 {name=C7 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1040 850 0 1 {name=l57 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 1040 910 0 1 {name=l58 sig_type=std_logic lab=VSS}
+T {0.2 pF holds B quiet, so the RF left after R3 is a few mV at the pass} 1100 820 0 0 0.2 0.2 {}

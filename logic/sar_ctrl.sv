@@ -20,6 +20,7 @@ module sar_ctrl (
   logic [3:0] trial;
   logic       start_rise;
   logic       strobe;
+  logic       trial_wait;
 
   // start edge
   // Both samples reset low, so a start that is already high when rst_n is released counts as a
@@ -43,6 +44,7 @@ module sar_ctrl (
       trial <= 4'd0;
       code <= 4'd0;
       strobe <= 1'b0;
+      trial_wait <= 1'b0;
       done <= 1'b0;
     end else if (manual) begin
       busy <= 1'b0;
@@ -50,6 +52,7 @@ module sar_ctrl (
       trial <= 4'd0;
       code <= code_in;
       strobe <= 1'b0;
+      trial_wait <= 1'b0;
       done <= 1'b0;
     end else if (!busy) begin
       if (start_rise) begin
@@ -64,12 +67,17 @@ module sar_ctrl (
         trial <= 4'b1000;
         code <= 4'b1000;
       end
+    end else if (!trial_wait) begin
+      // a second clock of settling before the strobe clock: the segment gate bias and the gate
+      // feed's dc level take up to about 80 ns to bring the output within 0.2 dB after a code step
+      trial_wait <= 1'b1;
     end else if (!strobe) begin
       strobe <= 1'b1;
     end else begin
       // cmp comes from the comparator's SR latch, which holds the decision taken at the middle of
       // the strobe clock, so it is read at the edge that ends the strobe clock
       strobe <= 1'b0;
+      trial_wait <= 1'b0;
       code <= (cmp ? code & ~trial : code) | (trial >> 1);
       trial <= trial >> 1;
       if (trial[0]) begin
@@ -79,7 +87,7 @@ module sar_ctrl (
     end
 
   // comparator strobe
-  // cmpclk follows strobe half a clock late, so the trial code settles for a clock and a half
+  // cmpclk follows strobe half a clock late, so the trial code settles for two clocks and a half
   // before the comparator decides, and the latch has half a clock to settle before cmp is read.
   // manual stops a strobe that has not yet begun.
   always_ff @(negedge clk or negedge rst_n)

@@ -3,7 +3,7 @@
 module tb_sar_ctrl;
 
   localparam time PERIOD = 40;
-  localparam int SEARCH_CLOCKS = 12;
+  localparam int SEARCH_CLOCKS = 16;
   localparam int HOLD_CLOCKS = 100;
 
   logic        clk = 1'b0;
@@ -61,12 +61,12 @@ module tb_sar_ctrl;
   always @(code)
     code_time = $time;
 
-  // the trial code settles for a clock and a half before each strobe
+  // the trial code settles for two clocks and a half before each strobe
   always @(posedge cmpclk) begin
     strobes++;
     if (manual)
       manual_strobes++;
-    if ($time - code_time != 3 * PERIOD / 2)
+    if ($time - code_time != 5 * PERIOD / 2)
       early_strobes++;
   end
 

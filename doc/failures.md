@@ -126,14 +126,41 @@ the RF source moved by a quarter period the target changed by 0.24 dB and err_db
 bench now averages V(TGT) over the 36 RF cycles before done, and the two runs agree within
 0.01 dB.
 
-## Slow trials at ss_hot (open)
+## Slow trials at ss_hot
 
-At ss_hot the first trial (code 8) is still about 6 dB below its settled output when the
-comparator decides, 60 ns after the code, so the search keeps bits and ends 2.2 dB above the
-target. Two nodes are slow there. The bias pass of `seg_sw` (a thin nFET with its gate at 1.62 V)
-barely conducts once its source nears VBPA, so a new segment's gate approaches VBPA with a long
-tail. The charge that the new segments push onto the gate feed lifts its DC level by about
-0.15 V, which decays in about 50 ns through the feed resistors and raises the switches' on
-resistance meanwhile. In a step run at ss_hot (code 0 to 8, outside CI) a 1 um nfet_01v8_lvt bias
-pass brought the gates to VBPA within 40 ns, but the feed's decay left the output 5 dB low at
-the strobe. This is not fixed, and trim_err at ss_hot is on the pending list.
+At ss_hot the first trial (code 8) was still about 6 dB below its settled output when the
+comparator decided, 60 ns after the code, so the search kept bits and ended 2.2 dB above the
+target. Three nodes were slow. The 0.42 um bias pass of `seg_sw` barely conducted with its
+source near VBPA and rectified the RF on its terminal, so a new segment's gate crept up by about
+0.1 V with a time constant near 40 ns. VBPA, a 20 um replica at 300 uA, dipped by 0.15 V when 8
+segments drew their bias charge and took about 30 ns to return. The charge that the coupling
+capacitors push onto the gate feed lifted its DC level by about 0.17 V, which returned through
+3 kohm and about 13 pF with a time constant near 40 ns and reached every segment gate through
+the same capacitors.
+
+The segment bias is now set by sized parts. The pass is a 4 um low-vt device (L 0.35 um) that
+conducts at ss_cold, and a 0.2 pF MIM on its terminal keeps the RF off it, so it no longer
+rectifies. The replica is 128 um at 1 mA, so VBPA returns within a few ns. The feed resistor is
+1 kohm, VBFEED is 1 mA into about 330 ohm, and the driver's coupling capacitor is 2.5 pF, which
+brings the feed's return to about 20 ns. In a code step run during design (code 0 to 8 at the
+nominal drive, schematic) the output was within 0.24 dB of its settled level 60 ns after the
+code at ss_hot and 0.14 dB at ss_cold, and within 0.06 dB at 80 ns. The feed's return could not
+be made faster without loading it at RF, so each trial now takes three clocks and the comparator
+decides 100 ns after the code.
+
+## Compression by conduction angle once the lift was gone
+
+With a pass device that does not rectify, the segment gate stayed at VBPA under drive, and P1dB
+fell to 10.1 dBm at tt and 3.3 dBm at ss_hot (pa_comp during design, schematic). Two stages
+compressed before the drain reached its knee. The driver, at 2.4 mA, could not swing the gate
+feed beyond about 0.3 V at ss_hot, and the segments at 15 uA/um compressed by conduction angle.
+The driver is now 70 um at 4.2 mA, and the segments are biased at 7.8 uA/um, where their gain
+rises with drive as far as the load line. P1dB is then 13.1 dBm at tt and 9.4 dBm at ss_hot
+with the drain at its knee (thin drain near 0.25 V at the P1dB step).
+
+## Tanks tuned below the band
+
+S21 peaked at 2.24 GHz at tt and 2.12 GHz at ss_hot, with the drain resonance at 1.93 GHz, once
+the driver had grown and the core was extracted. The choke is now 1.8 nH (was 2.7 nH) and the
+driver's drain inductor 4.7 nH, which puts the S21 peak at 2.40 GHz at tt on the extracted core
+(rf_sp during design, with its sweep narrowed to 1.5 to 3.5 GHz).
