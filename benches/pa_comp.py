@@ -19,6 +19,8 @@ SETTLE_CYCLES = 4
 # the unrounded peaks are printed beside them.
 STRESS_RESOLUTION_V = 1e-3
 LOAD_OHMS = 50.0
+# every thin-oxide nfet: the segment bias passes are low-vt
+THIN_NFETS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt")
 DRAIN_FEED = "i(l.xdut.xpa.xdc.l1)"
 DRAIN_NODE = "v(xdut.dout)"
 ENABLES = [f"v(xdut.enb{k})" for k in range(16)]
@@ -67,7 +69,7 @@ def measure(folder, vdd):
     supply = -average(t, plot["i(vdd)"], settled, stop) * vdd
 
     # every thin-oxide nfet over the whole step
-    devices = find_devices(folder / "run.sp")
+    devices = find_devices(folder / "run.sp", THIN_NFETS)
     window = (t >= start) & (t <= stop)
     stress = peaks(devices, plot, window)
     ripple = max(np.ptp(plot[name][(t >= settled) & (t <= stop)]) for name in ENABLES)

@@ -1,0 +1,55 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
+import merge_fingers  # noqa: E402
+
+FINGERS = """* NGSPICE file created from cell_flat.ext - technology: sky130A
+
+.subckt cell_flat G1 D1
++ VSS
+X0 D1 G1 VSS VSS sky130_fd_pr__nfet_01v8 ad=1p pd=4u as=2p ps=6u w=4u l=0.15u
+X1 VSS G1 D1 VSS sky130_fd_pr__nfet_01v8 ad=3p pd=8u as=5p ps=10u w=4u l=0.15u
+X2 D1 G1 VSS VSS sky130_fd_pr__nfet_01v8 ad=0.5p pd=2u as=0.25p ps=1u w=2u l=0.15u
+C0 D1 VSS 1.5f
+.ends
+"""
+
+
+def devices(text):
+    return [line.split() for line in text.splitlines() if line.startswith("X")]
+
+
+def test_fingers_in_either_orientation_become_one_device():
+    merged = merge_fingers.merge(FINGERS, "cell")
+    rows = devices(merged)
+    assert len(rows) == 2
+    joined = next(row for row in rows if "nf=2" in row)
+    assert joined[1:5] == ["D1", "G1", "VSS", "VSS"]
+    values = dict(item.split("=") for item in joined[6:])
+    # drain areas 1 and 5 (the second finger is drawn the other way round), source 2 and 3
+    assert values == {"w": "8", "l": "0.15", "nf": "2", "ad": "6", "as": "5", "pd": "14",
+                      "ps": "14"}
+
+
+def test_unequal_fingers_stay_apart_and_capacitors_are_kept():
+    merged = merge_fingers.merge(FINGERS, "cell")
+    single = next(row for row in devices(merged) if "nf=1" in row)
+    assert "w=2" in single and "ad=0.5" in single
+    assert "C0 D1 VSS 1.5f" in merged
+    assert ".subckt cell G1 D1\n+ VSS" in merged
+
+
+@pytest.mark.parametrize("text, message", [
+    ("X0 D1 G1 VSS VSS sky130_fd_pr__nfet_01v8 ad=1p pd=4u as=2p ps=6u w=4u l=0.15u\n", "no .subckt"),
+    (".subckt c A\n.ends\n", "no kit device"),
+    (".subckt c A\nX0 A A A A sky130_fd_pr__nfet_01v8 w=4u l=0.15u\n.ends\n", "has no ad"),
+    (".subckt c A\nX0 A A A A sky130_fd_pr__nfet_01v8 ad=1q pd=1u as=1p ps=1u w=4u l=0.15u\n",
+     "cannot read"),
+    (".subckt c A\nX0 A A\n.ends\n", "cannot read the device"),
+])
+def test_garbled_extractions_fail(text, message):
+    with pytest.raises(merge_fingers.MergeError, match=message):
+        merge_fingers.merge(text, "c")
