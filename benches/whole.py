@@ -17,6 +17,10 @@ LOAD_OHMS = 50.0
 DRIVE_DBM = -9.4
 # detector tap ratio, measured once at tt by the detcmp bench
 K_TAP = 0.3265
+# The detector trips 0.2 to 1.2 dB below the square-law target over the corners, and the floor
+# search ends up to one code step lower still, so the target's formula sets the trip 1.4 dB
+# above the target. The error then spreads about evenly either side of the target.
+TRIP_OFFSET_DB = 1.4
 TGTREF = 0.9
 BACKOFF_DB = 3.0
 
@@ -179,7 +183,7 @@ def main():
                                    "two windows")
 
         # search from reset with the target below the top level
-        tgt = tgt_volts(top - options.backoff_db, K_TAP, TGTREF)
+        tgt = tgt_volts(top - options.backoff_db, K_TAP, TGTREF, offset_db=TRIP_OFFSET_DB)
         stop = DONE_EXPECTED + SETTLE + WINDOW
         run_ngspice(folder, "search",
                     search_deck(header, netlist, cosim, tgt, stop, options.phase_deg),
@@ -192,7 +196,7 @@ def main():
         # TGT carries RF ripple from the detector's bias resistors, so it is averaged over
         # whole RF cycles before done rather than sampled
         pin_tgt = average(plot[plot.scale], plot["v(tgt)"], done - WINDOW, done)
-        target = target_dbm(pin_tgt, K_TAP, TGTREF)
+        target = target_dbm(pin_tgt, K_TAP, TGTREF, offset_db=TRIP_OFFSET_DB)
         error = error_db(pout, target)
     except (MeasurementError, OSError) as problem:
         print(f"whole: {problem}", file=sys.stderr)

@@ -80,3 +80,21 @@ def test_largest_step_rejects_bad_levels():
         largest_step_db({7: 1.0, 8: float("nan")})
     with pytest.raises(MeasurementError, match="within"):
         largest_step_db({7: -20.0, 8: 10.0})
+
+
+def test_trip_offset_raises_tgt_and_round_trips():
+    # the offset moves the trip above the square-law power: 1.4 dB more is 10^0.07 in volts
+    plain = tgt_volts(5.0, 0.3265)
+    raised = tgt_volts(5.0, 0.3265, offset_db=1.4)
+    assert (raised - 0.9) / (plain - 0.9) == pytest.approx(10 ** 0.07, rel=1e-12)
+    assert target_dbm(raised, 0.3265, offset_db=1.4) == pytest.approx(5.0, abs=1e-12)
+    assert target_dbm(raised, 0.3265) == pytest.approx(6.4, abs=1e-12)
+    lowered = tgt_volts(5.0, 0.3265, offset_db=-1.4)
+    assert lowered < plain < raised
+
+
+def test_trip_offset_must_be_finite():
+    with pytest.raises(MeasurementError):
+        tgt_volts(5.0, 0.3265, offset_db=float("nan"))
+    with pytest.raises(MeasurementError):
+        target_dbm(1.2, 0.3265, offset_db=float("inf"))

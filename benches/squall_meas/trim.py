@@ -40,22 +40,23 @@ def largest_step_db(levels, span_db=6.0):
     return max(steps, key=lambda item: abs(item[0]))
 
 
-def tgt_volts(target_dbm, k_tap, tgtref=TGTREF, r=R_LOAD):
-    """V(TGT) that sets a target output power, tgtref + 2 k_tap sqrt(P r)."""
-    target = _finite(target_dbm, "target")
+def tgt_volts(target_dbm, k_tap, tgtref=TGTREF, r=R_LOAD, offset_db=0.0):
+    """V(TGT) that sets a target output power, tgtref + 2 k_tap sqrt(P r 10^(offset/10))."""
+    target = _finite(target_dbm, "target") + _finite(offset_db, "offset")
     _check_constants(k_tap, tgtref, r)
     watts = 1e-3 * 10.0 ** (target / 10.0)
     return tgtref + 2.0 * k_tap * math.sqrt(watts * r)
 
 
-def target_dbm(tgt, k_tap, tgtref=TGTREF, r=R_LOAD):
-    """Output power target in dBm that V(TGT) = tgt sets."""
+def target_dbm(tgt, k_tap, tgtref=TGTREF, r=R_LOAD, offset_db=0.0):
+    """Output power target in dBm that V(TGT) = tgt sets, the inverse of tgt_volts."""
     tgt = _finite(tgt, "V(TGT)")
+    offset = _finite(offset_db, "offset")
     _check_constants(k_tap, tgtref, r)
     if not tgt > tgtref:
         raise MeasurementError(f"V(TGT) {tgt} V is not above TGTREF {tgtref} V")
     watts = ((tgt - tgtref) / (2.0 * k_tap)) ** 2 / r
-    return 10.0 * math.log10(watts / 1e-3)
+    return 10.0 * math.log10(watts / 1e-3) - offset
 
 
 def _check_constants(k_tap, tgtref, r):
