@@ -7,7 +7,7 @@ NETLISTS := $(patsubst design/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
 .PHONY: all netlists logic lines test sim signoff fmax-sweep review-runs clean
 
-all: netlists logic
+all: netlists logic layout
 
 netlists: $(NETLISTS)
 
@@ -33,25 +33,43 @@ build/logic/%.vvp: logic/%.sv logic/sar_ctrl.sv
 test: netlists logic
 	$(PYTHON) -m pytest -q tests
 
+# drawn power cell and feed metal, GDS into build/layout
+.PHONY: layout layout-png
+layout:
+	@rm -f build/layout/pa_core.gds build/layout/pa_core_cs.gds build/layout/pa_feed.gds \
+		build/layout/pa_core.spice build/layout/pa_core_cs.spice
+	LAYOUT_OUT=build/layout magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		layout/pa_core.tcl < /dev/null
+	@test -s build/layout/pa_core.gds && test -s build/layout/pa_core_cs.gds && test -s build/layout/pa_feed.gds
+	LAYOUT_OUT=build/layout magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		layout/extract.tcl < /dev/null
+	$(PYTHON) layout/merge_fingers.py build/layout/pa_core_fingers.spice build/layout/pa_core.spice pa_core
+	$(PYTHON) layout/merge_fingers.py build/layout/pa_core_cs_fingers.spice build/layout/pa_core_cs.spice pa_core_cs
+
+# the picture needs the klayout module, which $(PYTHON_EXE) has
+PYTHON_EXE ?= python3
+layout-png: layout
+	$(PYTHON_EXE) doc/layout_png.py build/layout/pa_feed.gds doc/layout.png
+
 # feed lines, generated and committed
 lines:
 	$(PYTHON) design/lines.py design/lines.spice
 
 # main job: the whole circuit at tt, from reset through the search
-sim: netlists logic
+sim: netlists logic layout
 	signoff sim $(CONFIG) whole --corner tt --samples 0
 
 # every check of every configuration
-signoff: netlists logic
+signoff: netlists logic layout
 	signoff run $(CONFIG)
 
 # recorded gate-feed width sweep (design review R7)
-fmax-sweep: netlists
+fmax-sweep: netlists layout
 	signoff sim benches/records.toml fmax_sweep --corner tt
 
 # recorded runs of the design review: code sweep at every corner (R2), RF phase moved (R4),
 # target 6 dB down at ss_hot (R6)
-review-runs: netlists logic
+review-runs: netlists logic layout
 	signoff sim benches/records.toml code_sweep
 	signoff sim benches/records.toml whole_phase --corner tt --samples 0
 	signoff sim benches/records.toml whole_6db --corner ss_hot --samples 0
@@ -65,3 +83,27 @@ plots:
 		--rf-sp-port1 $(PLOTS_RUN)/rf_sp/tt/rf_sp_port1.raw --rf-sp-port2 $(PLOTS_RUN)/rf_sp/tt/rf_sp_port2.raw \
 		--whole $(PLOTS_RUN)/whole/tt/whole.raw \
 		--target-dbm $$(sed -n 's/^target_dbm = //p' $(PLOTS_RUN)/whole/tt/command.log) --out doc
+
+# recorded crossings of the supply and temperature ranges, and of passives against
+# transistors; code_step joins once the sign-off configuration has it
+CROSSINGS := ff_hot_low,ss_cold_high,tt_low,tt_high,ff_hot_rc_high,ff_cold_rc_high,ss_hot_rc_low,ss_cold_rc_low
+CROSSING_BENCHES := rf_sp pa_comp detcmp $(if $(shell grep -s 'name = "code_step"' $(CONFIG)),code_step)
+
+.PHONY: crossings
+crossings: netlists logic layout
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 2 --out build/crossings
+
+# recorded stability sweep, rf_sp's deck from 0.01 to 60 GHz
+.PHONY: mu-sweep
+mu-sweep: netlists layout
+	signoff sim benches/records.toml rf_sp_wide --corner tt,ff_cold -j 2
+
+# recorded large-signal run of seg_sw at ss_cold (design review R1)
+.PHONY: r1
+r1: netlists layout
+	signoff sim benches/records.toml r1_seg_sw --corner ss_cold
+
+# recorded CW check of pa_comp's stepped input at tt, ss_hot and ff_hot
+.PHONY: pa-comp-cw
+pa-comp-cw: netlists layout
+	signoff sim benches/records.toml pa_comp_cw --corner tt,ss_hot,ff_hot -j 2 --out build/pa_comp_cw

@@ -28,7 +28,7 @@ xdut rfin rfout iref tgt tgtref
 .control
 set num_threads=1
 set filetype=binary
-tran 10p 144n 8n
+tran 10p 156n 8n
 write pa_comp.raw
 .endc
 .end

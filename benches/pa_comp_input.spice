@@ -1,6 +1,6 @@
 * stepped input envelope, written by benches/stepped_input.py
-* 32 steps of 1 dB from -36 dBm available, 10 cycles each from 10 ns
-.param rf_stop = 1.433333e-07
+* 35 steps of 1 dB from -36 dBm available, 10 cycles each from 10 ns
+.param rf_stop = 1.558333e-07
 venv env 0 pwl(
 + 0.000000e+00 0.000000e+00
 + 1.000000e-08 1.002374e-02
@@ -66,4 +66,10 @@ venv env 0 pwl(
 + 1.350000e-07 3.169786e-01
 + 1.391657e-07 3.169786e-01
 + 1.391667e-07 3.556559e-01
-+ 1.433323e-07 3.556559e-01 )
++ 1.433323e-07 3.556559e-01
++ 1.433333e-07 3.990525e-01
++ 1.474990e-07 3.990525e-01
++ 1.475000e-07 4.477442e-01
++ 1.516657e-07 4.477442e-01
++ 1.516667e-07 5.023773e-01
++ 1.558323e-07 5.023773e-01 )

@@ -6,19 +6,28 @@ from pathlib import Path
 
 F0 = 2.4e9
 FIRST_DBM = -36
-STEPS = 32
+STEPS = 35
 CYCLES = 10
 START = 10e-9
 EDGE = 1e-12
+
+
+def emf_peak(dbm):
+    """Peak EMF of a 50 ohm source that makes dbm available."""
+    return 2 * math.sqrt(2 * 50 * 10 ** ((dbm - 30) / 10))
+
+
+def levels():
+    """Available input power of each step, in dBm."""
+    return [FIRST_DBM + k for k in range(STEPS)]
 
 
 def envelope():
     """(time, emf peak) corners of a staircase of available power from a 50 ohm source."""
     step = CYCLES / F0
     points = [(0.0, 0.0)]
-    for k in range(STEPS):
-        watts = 10 ** ((FIRST_DBM + k - 30) / 10)
-        emf = 2 * math.sqrt(2 * 50 * watts)
+    for k, dbm in enumerate(levels()):
+        emf = emf_peak(dbm)
         t = START + k * step
         points += [(t, emf), (t + step - EDGE, emf)]
     return points

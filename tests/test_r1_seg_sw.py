@@ -81,7 +81,8 @@ def test_series_switch_is_found_from_either_end():
 
 def stepped_plot(tap_for_step):
     # the pa_comp staircase through a Rapp-like amplifier; the tap's swing differs at every step
-    stop = plan.START + plan.STEPS * plan.CYCLES / F0
+    # a few samples past the last step, so its window lies wholly inside the data
+    stop = plan.START + plan.STEPS * plan.CYCLES / F0 + 5e-12
     t = np.linspace(0, stop, int(round(stop / 2.5e-12)) + 1)
     src = np.zeros(len(t))
     out = np.zeros(len(t))

@@ -7,3 +7,4 @@ from .stress import Device, StressPeaks, find_devices, peaks, read_netlist
 from .twoport import (Extrapolation, fmax_extrapolated, mason_u, mu, mu_min, s_from_y,
                       y_from_s, y_parameters)
 from .trim import error_db, largest_step_db, target_dbm, tgt_volts, worst_error_db
+from .settling import Settling, envelope, hold_drift_db, level_db, settling
