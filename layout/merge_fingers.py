@@ -56,7 +56,8 @@ def merge(text, cell):
         if missing:
             raise MergeError(f"{name} has no {', '.join(missing)}")
         key = (model, values["w"], values["l"], gate, bulk, tuple(sorted((drain, source))))
-        group = devices.setdefault(key, {"name": name, "ends": (drain, source), "count": 0,
+        # each group's diffusions are written in name order, so that equal segments read alike
+        group = devices.setdefault(key, {"name": name, "ends": key[-1], "count": 0,
                                          **{field: 0.0 for field in SUMMED}})
         group["count"] += 1
         # a finger drawn the other way round has its drain and source areas exchanged

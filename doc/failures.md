@@ -109,14 +109,13 @@ ends the strobe clock. The search keeps its 12 clocks.
 
 ## Gate bias that rises with drive
 
-The bias pass device in `seg_sw` (0.42 um) is weakly on, so it rectifies part of the RF that the
-5.7 kohm bias resistor passes and lifts each enabled segment's gate by up to 0.1 V at full drive,
-which delays gain compression. Its time constant is long at ss_hot, where the top level was
-still moving 0.06 dB in 15 ns after 120 ns. A 4 um pass device that does not rectify settled
-within 60 ns, but with the replica at 25 uA/um P1dB fell to 9.1 dBm at tt and 7.6 dBm at
-ss_hot (13.2 and 9.0 dBm with the narrow device), and to 6.9 dBm at ss_hot with the replica at
-40 uA/um. The narrow device stays, and the `whole` bench runs its top level for 240 ns and
-checks that its last two windows agree within 0.05 dB.
+The first bias pass device in `seg_sw` was 0.42 um wide and weakly on, so it rectified part of
+the RF that the 5.7 kohm bias resistor passes and lifted each enabled segment's gate by up to
+0.13 V at full drive, with a time constant near 40 ns at tt and longer at ss_hot. The lift
+delayed gain compression, so P1dB (9.0 to 13.2 dBm over the corners) rested on it. A 4 um pass
+that did not rectify settled within 60 ns but lost the lift, and P1dB fell to 9.1 dBm at tt.
+The lift is gone in the present design, which sets P1dB by the load line instead (see the
+entries on slow trials and on compression by conduction angle below).
 
 ## Target read from one sample of TGT
 
@@ -161,6 +160,54 @@ with the drain at its knee (thin drain near 0.25 V at the P1dB step).
 ## Tanks tuned below the band
 
 S21 peaked at 2.24 GHz at tt and 2.12 GHz at ss_hot, with the drain resonance at 1.93 GHz, once
-the driver had grown and the core was extracted. The choke is now 1.8 nH (was 2.7 nH) and the
-driver's drain inductor 4.7 nH, which puts the S21 peak at 2.40 GHz at tt on the extracted core
-(rf_sp during design, with its sweep narrowed to 1.5 to 3.5 GHz).
+the driver had grown and the core was extracted. The driver's drain inductor is now 4.7 nH (was
+5.4 nH), which puts the S21 peak at 2.375 GHz at tt on the extracted core. The choke was first
+cut to 1.8 nH to centre the drain resonance as well, but then the output showed |S22| of 1.0022
+near 4.5 GHz at ss_cold, so mu fell to 0.9978 there (signoff run on the design files of this
+change). The cascode drains present a slightly negative conductance near 4.5 GHz, which a choke
+that resonates there exposes. The choke is now 2.4 nH, which keeps |S22| below 0.998 from 3 to
+7 GHz at every corner and at ss, -40 C, 1.98 V, and also gives P1dB 9.5 dBm at ss_hot against
+8.9 dBm with 1.8 nH.
+
+## Cascode coupling that made the drawn core unstable
+
+The first drawing of the core made rf_sp unstable (mu 0.862 at 5.3 GHz, S22 -0.6 dB). Each
+cascode's drain and source straps ran side by side, which coupled 28 fF from drain to source
+in every segment. The straps and columns were separated and each diffusion's metal 1 now covers
+only its own strap, which brings the coupling to 13 fF (the device's own is about 12 fF) and mu
+back to 1.0014 at tt.
+
+## fmax lost to the gate wiring
+
+On the first extracted `pa_core_cs` the fmax ratio fell from 0.951 (schematic) to 0.866, because
+the gate wiring added about 4.7 fF to VSS and 1.2 fF to the drain in every segment behind the
+finger resistance, which the unit cell does not carry. The gates are now contacted at their
+bottom ends only and joined by a poly bar, the diffusion metal is pulled to the middle of each
+diffusion, the gate spine runs outside the guard ring, and the gate pad is a single via landing.
+The wiring is then 2.5 fF to VSS and 0.7 fF to the drain, and the ratio is 0.909. The poly bar
+adds about 3 % to each segment's gate resistance, which the finger model leaves out.
+
+## Whole runs five times slower on the extracted core
+
+Magic extracts every finger as its own device, so the extracted `pa_core` holds 756 transistors
+where the schematic holds 36, and pa_comp at tt took 3 min 28 s instead of 40 s. The `whole`
+bench then ran past its 30 minute limit. `layout/extract.tcl` now extracts the flattened cells
+with capacitance only and `layout/merge_fingers.py` joins each device's parallel fingers into
+one multi-finger device with summed junction areas, which signoff takes through the cells'
+`extracted` key, checks against the schematic and holds to Magic's capacitance. pa_comp at tt
+takes 47 s on it and gives P1dB within 0.04 dB of the finger-by-finger netlist.
+
+## Detector trip below the target
+
+In `whole` runs during design (extracted core, target 3 dB below the top) the detector tripped
+below the square-law target by 0.80 dB at tt, 1.16 dB at ss_hot, 1.07 dB at ss_cold, 0.28 dB at
+ff_hot and 0.20 dB at ff_cold, read from DETP - DETN at the four strobes. About 0.3 dB of it
+either way is the tap ratio, which is 0.338 at the slow corners and 0.313 to 0.315 at the fast
+ones against the 0.3265 that the formula uses (detcmp, run 1), because the MIM capacitors move
+with the corner and the pair gates do not. The rest, 0.5 to 0.9 dB early at every corner, was not
+traced. Two causes are likely and neither was tested: the two-point replica matches the sine's
+average only to third order in the pair's transfer, and the detector sees the harmonics of a
+compressed output, which the output power figure leaves out. At ss_hot the floor
+search then ended two codes low, 2.13 dB under the target. The target's formula now sets the
+trip 1.4 dB above the target, which puts the error within 1 dB at every corner. The spread of
+the trip over the corners, about 1 dB, is not mended and is on the pending list.
