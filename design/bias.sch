@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 1480 190 0 1 {name=l29 sig_type=std_logic lab=VBDRV}
 C {devices/lab_pin.sym} 1440 220 0 0 {name=l30 sig_type=std_logic lab=VBDRV}
 C {devices/lab_pin.sym} 1480 250 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1480 220 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {driver replica, 1:40 of the driver} 1520 160 0 0 0.2 0.2 {}
+T {driver replica, 1:70 of the driver} 1520 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 440 0 0 {name=R1 W=2.85 L=1.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 410 0 1 {name=l33 sig_type=std_logic lab=VBFEED}
 C {devices/lab_pin.sym} 200 470 0 1 {name=l34 sig_type=std_logic lab=VSS}

@@ -113,4 +113,4 @@ T {wire load estimate, switch to segment gate} 680 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 880 0 0 {name=C7 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 850 0 1 {name=l57 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 1040 910 0 1 {name=l58 sig_type=std_logic lab=VSS}
-T {0.2 pF holds B quiet, so the RF left after R3 is a few mV at the pass} 1100 820 0 0 0.2 0.2 {}
+T {0.2 pF holds B within about 40 mV peak to peak of VBPA at P1dB, so the pass does not rectify} 1100 820 0 0 0.2 0.2 {}

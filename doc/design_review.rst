@@ -3,10 +3,14 @@ Design review
 
 Faults R1 to R8 were found in the plan before design work, by reviewers who had only the
 specification and the plan. A second reading of the plan and the specification added S1 to S3,
-and R9 was found in this design's own runs. Each fault is given with its failing case, its
-severity, the fix and what covers it. Results are from the schematic, in the run
-``signoff run signoff/squall.toml`` that ``.ci/run`` made on a clean clone, unless a row names
-another run.
+and R9 was found in this design's own runs. F1 to F4 were found by reading the first whole
+circuit's netlists and raw files. B1 to B5 were found by one reviewer who was given the
+specification, the plan and the change that made the segment gate bias a designed quantity, and
+who worked cases through it at the corners. Each fault is given with its failing case, its
+severity, the fix and what covers it. Results come from the run
+``signoff run signoff/squall.toml`` on commit c908aca, made the way ``.ci/run`` makes it, with
+the power cell extracted (capacitance only) and every other block as its schematic, unless a row
+names another run.
 
 .. list-table::
    :header-rows: 1
@@ -21,67 +25,66 @@ another run.
      - high
      - The series switch in ``seg_sw`` clipped the segment gate at ss_cold (P1dB near 2 dBm) and
        its Vgd reached 2.05 to 2.13 V at ff_hot.
-     - The feed sits at 0.3 V (VBFEED), the switch gate is fed through 56 kohm so it follows its
-       channel, and a MIM and the segment's own 5.7 kohm bias resistor sit behind the switch.
-     - pa_comp p1db: 10.7 dBm at ss_cold, 9.0 dBm at ss_hot. pa_comp at ff_hot: worst Vgd on the
-       RF path 1.76 V (``xdut.xpa.xsw16.xm5``, the series switch), worst Vgd overall 1.98 V
-       (``xdut.xbuf_en14.x0``, an enable buffer at the rail). The large-signal ``seg_sw`` run at
-       ss, -40 C, 1.62 V is not yet run.
+     - The feed sits near 0.3 V (VBFEED), the switch gate is fed through 56 kohm so it follows
+       its channel, and a MIM and the segment's own 5.7 kohm bias resistor sit behind the switch.
+     - pa_comp P1dB: 12.0 dBm at ss_cold, 9.5 dBm at ss_hot. pa_comp at ff_hot: worst Vgd on the
+       RF path 1.78 V (``xdut.xpa.xsw16.xm5``, the series switch), worst Vgd overall 1.98 V (an
+       enable buffer at the rail). The large-signal ``seg_sw`` run at ss_cold (``make r1``)
+       passes the tap's P1dB swing of 0.62 V with its ratio 0.58 % above small signal, series
+       switch Vgd 1.44 V, 3.7 mV on an off gate.
    * - R2
      - high
      - The tap load changed with the code, detuned the driver's tank and made code steps up to
        1.8 dB, so the trim error reached 2.4 dB.
      - ``seg_sw`` switches a dummy MIM onto its tap when off. The budget carries a largest step of
        1.02 dB.
-     - whole err_db: 0.79 dB at tt, 0.84 ss_cold, 0.01 ff_hot, 0.71 ff_cold, 2.22 dB at ss_hot
-       (missed, pending; see R9). Code sweep 7 to 15 at the nominal drive (``make review-runs``):
-       the largest step in the top 6 dB is 1.34 dB at tt, 1.33 ss_hot, 1.43 ss_cold, 1.19 ff_hot
-       and 1.20 ff_cold, each between codes 7 and 8 (8 and 9 at ff_hot). That is above the
-       1.02 dB budget line, because the nominal drive compresses the top codes, so the top 6 dB
-       reaches down to code 7 (pending). The model is not built.
+     - whole err_db: 0.01 dB at tt, 0.09 ss_hot, 0.03 ss_cold, 0.86 ff_hot, 1.09 ff_cold. Code
+       sweep 7 to 15 at the nominal drive (``make review-runs``): the largest step in the top 6 dB is
+       1.12 dB at tt, 1.13 ss_hot, 1.17 ss_cold, 1.02 ff_hot and 0.92 ff_cold (was 1.19 to
+       1.43 dB in the first circuit), above the 1.02 dB budget line at three corners (pending).
+       The model is not built.
    * - R3
      - high
      - RF coupled onto the enables pushed the thin-oxide buffers above 1.98 V at ff.
      - The enable inverters, pull-down and dummy switch of ``seg_sw`` are g5v0d10v5, with an RC
        filter at the enable input and MIMs on the inner enable nodes.
-     - pa_comp at ff_hot and ff_cold: worst device ``xdut.xbuf_en14.x0`` or ``xbuf_en15``, 1.98 V
-       printed to 1 mV (1.980008 and 1.980007 V unrounded, 8 uV above the limit), enable ripple
-       17 uV at ff_hot and 14 uV at ff_cold, held by the project's own row to at most 0.1 mV.
+     - pa_comp at ff_hot and ff_cold: worst device an enable buffer (``xdut.xbuf_en12.x0``),
+       1.98 V printed to 1 mV (1.980015 and 1.980010 V unrounded), enable ripple 0.033 mV at
+       ff_hot and 0.021 mV at ff_cold, held by the project's own row to at most 0.1 mV.
    * - R4
      - medium
      - The detector's 2.4 GHz ripple was sampled at a fixed RF phase, worth up to 0.48 dB.
      - Two RC sections of about 3 ns in each detector filter.
-     - detcmp prints the ripple (ripple_mv) at every corner. ``whole`` at tt with the RF phase
-       moved by a quarter period (``make review-runs``): err_db 0.785 dB against 0.794 dB, so
-       they agree within 0.01 dB. That run also showed the bench's own fault of sampling TGT
-       (see the failure notes).
+     - detcmp prints the ripple (0.71 to 1.16 mV over the corners). ``whole`` at tt with the RF
+       phase moved by a quarter period (``make review-runs``): err_db 0.021 dB against 0.015 dB,
+       so they agree within 0.01 dB.
    * - R5
      - medium
      - The detector outputs had the wrong polarity, so the search ended at code 0.
      - DETP is the replica's load and DETN the detector's, so CMP is high above the target.
      - detcmp (own rows): CMP is 1 after every strobe 1 dB above the trip and 0 after every strobe
-       1 dB below, at all five corners. main_tt: 0.79 dB.
+       1 dB below, at all five corners. A planted patch that exchanges the detector's outputs
+       (``det_outputs_swapped``) is caught by the row cmp_high_above_trip.
    * - R6
      - medium
      - At ss_hot the detector slope is small, and the budget had no line for pair mismatch.
      - The budget carries the worst-corner slope and separate mismatch and offset lines.
-     - trim_err_mismatch: 8 samples at tt, 0.44 to 1.22 dB. ``whole`` at ss_hot with a target
-       6 dB below the top (``make review-runs``): err_db 1.92 dB, within the limit but with no
-       margin, for the settling reason of R9.
+     - trim_err_mismatch: 8 samples at tt, 0.12 to 1.62 dB. ``whole`` at ss_hot with a target
+       6 dB below the top (``make review-runs``): err_db 0.39 dB.
    * - R7
      - medium
      - The fmax netlist could carry the switches, and contacting the gates at both ends made the
        feed count more, so the ratio fell to 0.3 to 0.78.
      - Array and unit carry exactly the gate-finger resistance and the segments, the array also
        the feed lines, switches in neither. The gate feed is centre fed on met3.
-     - fmax at tt: ratio 0.951 (array 42.9 GHz, unit 45.1 GHz), feed resistance 0.068 R_u/16.
-       Sweep of gate-feed width (``make fmax-sweep``): 2 um 0.871 (0.271 R_u/16), 4 um 0.919
-       (0.144), 6 um 0.936 (0.102), 10 um 0.951 (0.068).
+     - fmax at tt on the extracted ``pa_core_cs``: ratio 0.909 (array 41.8 GHz, unit 46.0 GHz),
+       feed resistance 0.036 R_u/16. The sweep of gate-feed width (``make fmax-sweep``) was last
+       recorded on the schematic: 2 um 0.871, 4 um 0.919, 6 um 0.936, 10 um 0.951.
    * - R8
      - medium
      - A 40 to 60 ohm drain load with the choke's DC drop missed P1dB and efficiency at ss_hot.
      - The drain load is about 38 ohm, and ``ind`` drops DC through its wL/10.
-     - pa_comp at ss_hot: P1dB 9.0 dBm, drain efficiency 30.9 %, DC drain voltage 1.54 V at
+     - pa_comp at ss_hot: P1dB 9.5 dBm, drain efficiency 37.3 %, DC drain voltage 1.55 V at
        1.62 V supply.
    * - S1
      - high
@@ -95,10 +98,9 @@ another run.
    * - S2
      - medium
      - The fmax bench measured cascoded segments, whose U hides most of the gate resistance.
-     - ``pa_core_cs`` is the common-source-only variant of the core, and the fmax bench measures
-       array and unit on it.
-     - fmax at tt on ``pa_core_cs``: 0.951. The layout of the variant is not built, and is
-       pending.
+     - ``pa_core_cs`` is the common-source-only variant of the core, drawn by the same script,
+       and the fmax bench measures array and unit on it.
+     - fmax at tt on the extracted ``pa_core_cs``: 0.909.
    * - S3
      - medium
      - A start held high would restart the search after every done, so the code would step
@@ -109,11 +111,77 @@ another run.
        planted patch that takes start as a level is caught (``tests/test_logic.py``).
    * - R9
      - medium
-     - Found in this work: newly enabled segments settle in 50 to 100 ns, while the comparator
-       was strobed 40 ns after each trial, so trials read low and the search kept bits (1.8 dB
-       at tt).
-     - The comparator is strobed 60 ns after each trial, VBPA and the feed level are held by
-       lower impedances, and the bias resistor of each segment is 5.7 kohm.
-     - whole: 0.79 dB at tt. At ss_hot the first trial is still about 6 dB low at the strobe,
-       because the bias pass and the feed's DC level recover slowly there, and the error is
-       2.22 dB (open, pending).
+     - Newly enabled segments settled in 50 to 100 ns, while the comparator was strobed 40 ns
+       after each trial, so trials read low and the search kept bits (1.8 dB at tt).
+     - Closed by F2: the comparator is strobed 100 ns after each trial code.
+     - See F2.
+   * - F1
+     - high
+     - The segment gate bias came through a 0.42 um pass that rectified the RF on its terminal,
+       so each gate's DC rose with drive (0.13 V at tt, 0.02 V at ff_hot) and P1dB rested on that
+       lift (9.0 to 13.2 dBm over the corners).
+     - A 4 um low-vt pass (L 0.35 um) with a 0.2 pF MIM on its terminal, a 128 um replica at
+       1 mA (7.8 uA/um, deep class AB) for VBPA, and a 70 um driver at 4.2 mA, so P1dB is set by
+       the drain's knee.
+     - pa_comp P1dB 9.5 to 13.3 dBm over the corners. The CW check (``make pa-comp-cw``): segment
+       8's gate within 0.7 mV of its CW level at P1dB. The R1 run: gate DC 0.809 V against VBPA
+       0.808 V at the P1dB swing.
+   * - F2
+     - high
+     - At ss_hot the first trial was still rising about 1 dB every 10 ns when the comparator
+       decided, so trim_err was 2.22 dB, and pa_comp's 4.2 ns steps were shorter than the same
+       settling.
+     - The bias of F1, VBFEED at 1 mA into about 330 ohm, a 1 kohm feed resistor and a 2.5 pF
+       driver coupling capacitor for a faster return of the feed's DC level, and a three-clock
+       trial with the strobe 100 ns after the code.
+     - code_step (own row trial_settling, at most 90 ns): 26.8 to 69.3 ns, worst code 0 to 8 at
+       ss_hot, within 0.05 dB at the strobe at every corner and crossing. pa_comp against CW
+       (``make pa-comp-cw``): within 0.02 dB, 0.06 points and 0.07 mW at tt, ss_hot and ff_hot.
+   * - F3
+     - medium
+     - S21 peaked at 2.24 GHz at tt and the slow corners, and extraction lowers the tuning.
+     - The driver's drain inductor is 4.7 nH and the choke 2.4 nH on the extracted core.
+     - rf_sp at tt: S21 peak at 2.375 GHz, 23.4 dB at 2.4 GHz.
+   * - F4
+     - medium
+     - mu's least value lay at 20 GHz, the end of its sweep, at every corner.
+     - A recorded sweep from 0.01 to 60 GHz. A choke of 1.8 nH made |S22| 1.0022 near 4.5 GHz at
+       ss_cold (mu 0.9978), so the choke is 2.4 nH.
+     - ``make mu-sweep``: one turn inside the band, 1.0181 at 4.22 GHz at tt and 1.0551 at
+       ff_cold, and mu falls toward 1 at both ends of the sweep where the output is almost
+       lossless. The row: 1.0011 to 1.0017, least at 20 GHz. The design target of 1.05 is not
+       reached.
+   * - B1
+     - low
+     - pa_comp counted only sky130_fd_pr__nfet_01v8, so the 16 low-vt bias passes were in neither
+       stress row.
+     - pa_comp finds both nfet_01v8 and nfet_01v8_lvt.
+     - pa_comp counts 123 devices at every corner. A test holds an lvt device
+       (``tests/test_pa_comp.py``).
+   * - B2
+     - medium
+     - With the change and a 1.8 nH choke, P1dB at ss_hot fell to 8.9 dBm, below the plan's
+       9 dBm design target.
+     - The choke is 2.4 nH (see F4).
+     - pa_comp at ss_hot: 9.5 dBm.
+   * - B3
+     - medium
+     - The detector trips early: 0.80 dB at tt, 1.16 dB at ss_hot, 1.07 dB at ss_cold, 0.28 dB at
+       ff_hot and 0.20 dB at ff_cold below the square-law target (whole runs during design, from
+       DETP - DETN at the strobes), so the floor search ended 2.13 dB low at ss_hot.
+     - The target's formula sets the trip 1.4 dB above the target. The spread of about 1 dB over
+       the corners is not mended.
+     - whole err_db at most 1.09 dB (ff_cold). The spread is on the pending list
+       (detector_trip_spread).
+   * - B4
+     - low
+     - The three-clock trial makes the search transient longer (705 ns), and the finger-by-finger
+       extraction of the core made each whole run five times slower.
+     - The extraction joins each device's fingers (``layout/merge_fingers.py``).
+     - pa_comp at tt: 47 s. The whole bench's CPU time is on the pending list (whole_cpu_time).
+   * - B5
+     - low
+     - The datasheet, this table, a testbench message, a bias comment and the pending list still
+       described the two-clock trial and the old bias.
+     - Rewritten with this change.
+     - Read again with this change.

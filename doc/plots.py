@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet curves of squall-drive, drawn from the raw files of the schematic benches."""
+"""Datasheet curves of squall-drive, drawn from the raw files of the benches (power cell extracted)."""
 import argparse
 import re
 import sys
@@ -30,7 +30,7 @@ LOGIC_SUPPLY = 1.8
 
 
 def caption(bench):
-    return f"schematic, corner {CORNER}, bench {bench}"
+    return f"power cell extracted, other cells schematic, corner {CORNER}, bench {bench}"
 
 
 def load(path, analysis):

@@ -307,7 +307,7 @@ module tb_sar_ctrl;
     check(long_strobes == 0, $sformatf("cmpclk high for more than one clock %0d times",
                                        long_strobes));
     check(manual_strobes == 0, $sformatf("%0d strobes while manual", manual_strobes));
-    check(early_strobes == 0, $sformatf("%0d strobes not a clock and a half after the code",
+    check(early_strobes == 0, $sformatf("%0d strobes not two clocks and a half after the code",
                                         early_strobes));
 
     if (failed != 0)

@@ -24,57 +24,53 @@ once added there, is used here too). `signoff sim` accepts the added corners thr
 `--corner`, which replaces each row's own corners, and it judges every row of the locked limits
 and of the project at them. The benches are rf_sp (driver, power cell, switches and bias),
 pa_comp (compression, efficiency and stress) and detcmp (detector and comparator). The code step
-bench is added by the make target once `signoff/squall.toml` defines `code_step`. It did not at
-this run, so it was not run.
+bench (settling after the search's worst code steps) runs there too.
 
 ## Results
 
-All figures are from the schematic (no cell has a layout yet), in the run
-`signoff sim benches/crossings.toml rf_sp pa_comp detcmp --corner ff_hot_low,ss_cold_high,tt_low,tt_high,ff_hot_rc_high,ff_cold_rc_high,ss_hot_rc_low,ss_cold_rc_low -j 2 --out build/crossings`
-made by `make crossings` on commit 03ebafd with the design files unchanged from it. signoff
-leaves the judged table in `build/crossings/spec/table.md` and every value in `values.csv`
-beside it.
+Figures are from the power cell's extracted layout (capacitance only) and every other cell's
+schematic, in the run
+`signoff sim benches/crossings.toml rf_sp pa_comp detcmp code_step --corner ff_hot_low,ss_cold_high,tt_low,tt_high,ff_hot_rc_high,ff_cold_rc_high,ss_hot_rc_low,ss_cold_rc_low -j 2 --out build/crossings`
+made by `make crossings` on commit c908aca. signoff leaves the judged table in
+`build/crossings/spec/table.md` beside the run.
 
 | Corner | P1dB (dBm) | Gain (dB) | Drain efficiency (%) | Supply power (mW) | S11 (dB) | mu, 0.1 to 20 GHz |
 |---|---|---|---|---|---|---|
 | Limit | >= 8 | >= 12 | >= 20 | <= 80 (tt only) | <= -10 (stretch) | >= 1 |
-| ff_hot_low | 11.10 | 19.57 | 41.3 | 46.0 | -12.72 | 1.0018 |
-| ss_cold_high | 14.84 | 26.08 | 52.6 | 83.1 | -16.49 | 1.0012 |
-| tt_low | 12.16 | 22.16 | 46.6 | 52.9 | -14.61 | 1.0014 |
-| tt_high | 12.17 | 24.72 | 43.1 | 59.2 | -14.64 | 1.0014 |
-| ff_hot_rc_high | 9.62 | 22.79 | 27.0 | 49.6 | -14.96 | 1.0012 |
-| ff_cold_rc_high | 10.36 | 28.85 | 32.1 | 53.5 | -17.59 | 1.0012 |
-| ss_hot_rc_low | 9.85 | 18.51 | 36.6 | 39.9 | -12.28 | 1.0018 |
-| ss_cold_rc_low | 10.78 | 23.19 | 47.0 | 38.6 | -13.42 | 1.0018 |
+| ff_hot_low | 10.77 | 19.12 | 45.5 | 43.5 | -12.52 | 1.0017 |
+| ss_cold_high | 14.87 | 26.34 | 58.0 | 84.5 | -15.55 | 1.0011 |
+| tt_low | 11.75 | 20.90 | 50.6 | 47.3 | -14.05 | 1.0014 |
+| tt_high | 14.30 | 25.11 | 55.7 | 79.7 | -14.11 | 1.0014 |
+| ff_hot_rc_high | 12.74 | 24.31 | 45.1 | 70.4 | -14.32 | 1.0011 |
+| ff_cold_rc_high | 12.05 | 30.94 | 44.8 | 67.3 | -16.54 | 1.0011 |
+| ss_hot_rc_low | 9.63 | 16.11 | 40.5 | 38.6 | -12.08 | 1.0017 |
+| ss_cold_rc_low | 12.04 | 20.89 | 55.8 | 47.3 | -13.17 | 1.0017 |
 
-| Corner | Peak Vds (V) | Peak Vgd (V) | Vds, RF path (V) | Vgd, RF path (V) | Enable ripple (mV) | CMP above, below |
-|---|---|---|---|---|---|---|
-| Limit | <= 1.98 | <= 1.98 | | | <= 0.1 | 1, 0 |
-| ff_hot_low | 1.62 | 1.62 | 0.808 | 1.418 | 0.028 | 1, 0 |
-| ss_cold_high | 1.98 | 1.98 | 0.915 | 1.717 | 0.016 | 1, 0 |
-| tt_low | 1.62 | 1.62 | 0.703 | 1.395 | 0.022 | 1, 0 |
-| tt_high | 1.98 | 1.98 | 1.025 | 1.750 | 0.018 | 1, 0 |
-| ff_hot_rc_high | 1.98 | 1.98 | 1.105 | 1.678 | 0.008 | 1, 0 |
-| ff_cold_rc_high | 1.98 | 1.98 | 0.986 | 1.695 | 0.007 | 1, 0 |
-| ss_hot_rc_low | 1.62 | 1.62 | 0.706 | 1.416 | 0.029 | 1, 0 |
-| ss_cold_rc_low | 1.62 | 1.62 | 0.608 | 1.464 | 0.032 | 1, 0 |
+| Corner | Peak Vds (V) | Peak Vgd (V) | Vds, RF path (V) | Vgd, RF path (V) | Enable ripple (mV) | CMP above, below | Settling (ns) |
+|---|---|---|---|---|---|---|---|
+| Limit | <= 1.98 | <= 1.98 | | | <= 0.1 | 1, 0 | <= 90 |
+| ff_hot_low | 1.62 | 1.62 | 0.846 | 1.450 | 0.041 | 1, 0 | 40.3 |
+| ss_cold_high | 1.98 | 1.98 | 0.948 | 1.782 | 0.028 | 1, 0 | 43.2 |
+| tt_low | 1.62 | 1.62 | 0.739 | 1.448 | 0.036 | 1, 0 | 48.5 |
+| tt_high | 1.98 | 1.98 | 1.052 | 1.798 | 0.036 | 1, 0 | 38.3 |
+| ff_hot_rc_high | 1.98 | 1.98 | 1.170 | 1.715 | 0.018 | 1, 0 | 49.2 |
+| ff_cold_rc_high | 1.98 | 1.98 | 1.029 | 1.707 | 0.012 | 1, 0 | 37.8 |
+| ss_hot_rc_low | 1.62 | 1.62 | 0.748 | 1.454 | 0.047 | 1, 0 | 46.4 |
+| ss_cold_rc_low | 1.62 | 1.62 | 0.622 | 1.503 | 0.058 | 1, 0 | 45.1 |
 
 The RF-path columns are pa_comp's own figures over the driver, the switches and the power cell.
 The peaks of the stress rows equal the supply at every crossing and belong to the enable
-buffers (`xdut.xbuf_en14.x0` and `xdut.xbuf_en15.x0`), which hold rail nodes. On the RF path
-the worst Vgd is the series switch of `seg_sw` (`xdut.xpa.xsw1.xm5` or `xdut.xpa.xsw16.xm5`) and
-the worst Vds a common-source device of the core at an end of the row.
+buffers, which hold rail nodes. On the RF path the worst Vgd is the series switch of `seg_sw`.
+The settling column is the code_step bench's worst time to 0.2 dB, against the row of the
+project's own configuration.
 
 ## Misses
 
-Supply power is 83.1 mW at ss_cold_high, above 80 mW. The specification bounds supply power at
+Supply power is 84.5 mW at ss_cold_high, above 80 mW. The specification bounds supply power at
 typical only, so this is not a miss of the row at its own corner, but the table that signoff
-writes marks it as missed because `--corner` applies every row at every crossing. The cold
-slow process at the high supply draws the most current, with the largest gain (26.1 dB) and
-P1dB (14.8 dBm). Every other figure meets its limit at every crossing.
-
-The lowest P1dB, 9.62 dBm at ff_hot_rc_high, is above the worst of the sign-off corners (9.0 dBm
-at ss_hot). The lowest drain efficiency, 27.0 % at ff_hot_rc_high, is 0.4 points below the worst
-of the sign-off corners (27.4 % at ff_hot) and 7 points above the limit. Its cause was not
-looked into. The stability figure stays between 1.0012 and 1.0018 and is least at 20 GHz, the
-end of its band, at every crossing. The wide sweep in the stability record shows why.
+writes marks it as missed because `--corner` applies every row at every crossing, and
+`make crossings` therefore exits 1. The cold slow process at the high supply has the largest
+gain (26.3 dB) and P1dB (14.9 dBm) and draws the most current. tt at 1.98 V draws 79.7 mW. Every
+other figure meets its limit at every crossing, and the least P1dB is 9.63 dBm (ss_hot_rc_low).
+The stability figure stays between 1.0011 and 1.0017 and is least at 20 GHz, the end of its
+band, at every crossing.

@@ -32,27 +32,24 @@ power.
 ## Results
 
 The figures come from the run `signoff sim benches/records.toml pa_comp_cw --corner
-tt,ss_hot,ff_hot -j 2 --out build/pa_comp_cw` made by `make pa-comp-cw` on the design files of
-commit a59a6aa (unchanged in 295bbc7), with the 35-step input of 295bbc7. pa_core is its
-extracted layout (capacitance only) and every other cell its schematic.
+tt,ss_hot,ff_hot -j 2 --out build/pa_comp_cw` made by `make pa-comp-cw` on commit c908aca.
+pa_core is its extracted layout (capacitance only) and every other cell its schematic.
 
 | Corner | Figure | Stepped | CW | Stepped - CW |
 |---|---|---|---|---|
-| tt | P1dB | 13.116 dBm | 13.120 dBm | -0.004 dB |
-| tt | Drain efficiency | 52.34 % | 52.36 % | -0.02 points |
-| tt | Supply power | 64.77 mW | 64.81 mW | -0.04 mW |
-| ss_hot | P1dB | 9.250 dBm | 9.267 dBm | -0.018 dB |
-| ss_hot | Drain efficiency | 36.34 % | 36.40 % | -0.06 points |
-| ss_hot | Supply power | 40.62 mW | 40.68 mW | -0.07 mW |
-| ff_hot | P1dB | 12.755 dBm | 12.761 dBm | -0.006 dB |
-| ff_hot | Drain efficiency | 44.80 % | 44.82 % | -0.02 points |
-| ff_hot | Supply power | 67.92 mW | 67.97 mW | -0.05 mW |
+| tt | P1dB | 13.317 dBm | 13.323 dBm | -0.006 dB |
+| tt | Drain efficiency | 53.95 % | 53.97 % | -0.02 points |
+| tt | Supply power | 62.88 mW | 62.95 mW | -0.06 mW |
+| ss_hot | P1dB | 9.509 dBm | 9.528 dBm | -0.019 dB |
+| ss_hot | Drain efficiency | 37.34 % | 37.40 % | -0.06 points |
+| ss_hot | Supply power | 39.60 mW | 39.66 mW | -0.06 mW |
+| ff_hot | P1dB | 12.181 dBm | 12.189 dBm | -0.008 dB |
+| ff_hot | Drain efficiency | 43.85 % | 43.86 % | -0.01 points |
+| ff_hot | Supply power | 63.28 mW | 63.34 mW | -0.05 mW |
 
-Efficiency and supply power are taken at the same input level in both runs at every corner
-(-8 dBm at tt, -5 dBm at ss_hot, -9 dBm at ff_hot). The small-signal gains agree within
-0.01 dB. Segment 8's gate sits within 0.7 mV of its CW level in pa_comp's P1dB step and within
-0.5 mV of VBPA, and the drain DC agrees within 0.1 mV. Every CW run settled to within 0.001 dB
-over its last 20 ns.
+An earlier run of the same command on commit 295bbc7 (choke 1.8 nH) agreed as closely, within
+0.02 dB, 0.06 points and 0.07 mW. Efficiency and supply power are taken at the same input level in both runs at every corner.
+The small-signal gains agree within 0.01 dB.
 
 The stepped input therefore gives the CW figures at every corner run, with a margin of more
 than ten to one on each aim, and its 10-cycle steps are kept. The grid was extended from 32 to
@@ -79,6 +76,6 @@ schematic.
 In those runs the gate's DC climbed with drive to 0.12 to 0.13 V above VBPA and, in the CW runs
 near P1dB, approached its final level with a time constant of about 45 ns at tt and 85 ns at
 ss_hot, while VBPA itself moved by less than 6 mV. The stepped run therefore met each level with the gate still low, so its
-segments drew less current and compressed earlier. With the gate bias of a59a6aa the gate's
+segments drew less current and compressed earlier. With the present gate bias the gate's
 DC stays at VBPA under drive, and the same 10-cycle steps agree with CW. The whole of the
 earlier disagreement came from the gate bias, and none of it called for longer steps.

@@ -25,41 +25,38 @@ the tap's fundamental, so its harmonics are left out, and the cascode drain does
 
 ## Results
 
-Figures are from the schematic, in the run `signoff sim benches/records.toml r1_seg_sw --corner
-ss_cold` made by `make r1` on commit 03ebafd with the design files unchanged from it.
+Figures are from the schematic of `seg_sw` and the bias cell with the power cell's extracted
+layout, in the run `signoff sim benches/records.toml r1_seg_sw --corner ss_cold` made by
+`make r1` on commit c908aca.
 
 | Figure | Value |
 |---|---|
-| P1dB of the pa_comp run | 10.70 dBm |
-| Tap swing at the P1dB step, fundamental | 0.342 V |
-| Tap DC at the P1dB step | 0.292 V |
-| VBFEED of the bias cell | 0.285 V |
-| VBPA of the bias cell | 0.850 V |
-| Gate over tap fundamental, 10 mV at the tap | 0.858 |
-| Gate over tap fundamental, P1dB swing | 0.854 |
-| Drop of the ratio at the P1dB swing | 0.49 % |
-| Gate DC, 10 mV at the tap | 0.852 V |
-| Gate DC, P1dB swing | 1.009 V |
-| Gate DC drift over the last 100 ns, P1dB swing | +3.0 mV |
-| Series switch peak Vds, P1dB swing | 0.059 V |
-| Series switch peak Vgd (gate to the tap side), P1dB swing | 1.404 V |
-| Series switch peak gate to segment-side voltage, P1dB swing | 1.412 V |
-| Largest Vds of any nfet_01v8 in seg_sw (the VBPA switch) | 0.448 V |
-| RF on the off segment's gate, fundamental | 2.28 mV |
-| Off segment's gate, peak | 2.28 mV |
-| Series switch peak Vds and Vgd, off | 0.340 V and 0.548 V |
+| P1dB of the pa_comp run | 12.04 dBm |
+| Tap swing at the P1dB step, fundamental | 0.624 V |
+| Tap DC at the P1dB step | 0.307 V |
+| VBFEED of the bias cell | 0.306 V |
+| VBPA of the bias cell | 0.808 V |
+| Gate over tap fundamental, 10 mV at the tap | 0.835 |
+| Gate over tap fundamental, P1dB swing | 0.840 |
+| Change of the ratio at the P1dB swing | +0.58 % |
+| Gate DC, 10 mV at the tap | 0.808 V |
+| Gate DC, P1dB swing | 0.809 V |
+| Gate DC drift over the last 100 ns, P1dB swing | under 0.01 mV |
+| Series switch peak Vds, P1dB swing | 0.121 V |
+| Series switch peak Vgd (gate to the tap side), P1dB swing | 1.442 V |
+| Series switch peak gate to segment-side voltage, P1dB swing | 1.446 V |
+| Largest Vds and Vgd of any nfet_01v8 in seg_sw | 0.121 V and 1.442 V |
+| RF on the off segment's gate, fundamental | 3.70 mV |
+| Off segment's gate, peak | 3.70 mV |
+| Series switch peak Vds and Vgd, off | 0.620 V and 0.786 V |
 
-The switch passes the P1dB swing without clipping. The ratio falls by 0.49 %, and the series
-switch sees 0.06 V across its channel because its gate follows the RF. Its peak Vgd of 1.40 V
-is 0.58 V under the limit at this corner. The off gate carries 2.3 mV, well under 50 mV.
+The switch passes the P1dB swing without clipping: the ratio of the segment gate's fundamental
+to the tap's is 0.58 % higher at the P1dB swing than at small signal. The series switch sees
+0.12 V across its channel because its gate follows the RF, and its peak Vgd of 1.44 V is 0.54 V
+under the limit at this corner. The off gate carries 3.7 mV, well under 50 mV.
 
-The gate's DC level does not hold at VBPA under the P1dB swing. The segment gate swings from
-0.71 to 1.30 V around VBPA, and its DC climbs. The likely cause is the nfet_01v8 that connects
-it to VBPA. With its own gate at VDD, that device has more overdrive while the segment gate is
-below VBPA than while it is above, so it charges the gate more than it discharges it. The run
-saves no device currents, so this cause is not confirmed. The gate's DC is 0.914 V after 100 ns,
-0.957 V after 300 ns and 1.009 V after 1.2 us, and still rising by 3 mV every 100 ns, so it had
-not settled when the run ended. In pa_comp, whose input steps last 4.2 ns, the same gate sits at
-0.867 V in the P1dB step, with a ratio of 0.858 that agrees with this run's small-signal ratio.
-The rise therefore does not show in the compression bench. It does bear on the segment's bias
-current during and after a search at large drive.
+The segment gate's DC level holds at VBPA under the P1dB swing (0.809 V against 0.808 V, with
+no drift over the last 100 ns). In the first circuit the same run found the gate climbing from
+0.852 V to 1.009 V over 1.2 us, because the bias pass was a weak nfet_01v8 with RF on its
+terminal that charged the gate more than it discharged it. The pass is now a low-vt device with
+a 0.2 pF MIM that keeps the RF off it.
