@@ -97,8 +97,11 @@ from the tt runs of the latest `signoff run`; `PLOTS_RUN` points it at another r
 
 ## Speed
 
-Measured on this project's 8-core machine: `.ci/run` on a clean clone took 11.0 minutes of wall
-time and 71 CPU-minutes. The `whole` bench takes about 5 CPU-minutes at tt (4 min 53 s of user
-time for `signoff sim signoff/squall.toml whole --corner tt --samples 0`), above its aim of 3.
-Once some segments are off under full drive, ngspice takes 4 to 5 ps steps. KLU and a trtol of
-20 are already used, and only the output, the target pin, the code and done are saved.
+Measured on this project's 8-core machine: `.ci/run` on a clean clone of commit a0e65f4, with an
+empty HOME, took 13.8 minutes of wall time and 91 CPU-minutes. The `whole` bench takes about
+6 CPU-minutes at tt (5 min 57 s of user time for
+`signoff sim signoff/squall.toml whole --corner tt --samples 0`), above its aim of 3, because the
+search now lasts 16 clocks and the power cell is extracted. Once some segments are off under full
+drive, ngspice takes 4 to 5 ps steps. KLU and a trtol of 20 are already used, only the output,
+the target pin, the code and done are saved, and the extracted power cell carries one device a
+segment and cascode rather than one a finger.
