@@ -89,11 +89,12 @@ from the tt runs of the latest `signoff run`; `PLOTS_RUN` points it at another r
 | Folder | Contents |
 |---|---|
 | `design/` | xschem leaf cells and symbols (`drv`, `seg_sw`, `pa_core`, `pa_core_cs`, `bias`, `det`, `cmp`), SPICE levels above (`ind`, `lines`, `omatch`, `pa_cell`, `squall_analog`) and the generator of `lines` |
+| `layout/` | the Magic script that draws `pa_core`, `pa_core_cs` and the feed metal, and the extraction that joins each device's fingers |
 | `logic/` | `sar_ctrl.sv`, its testbenches and its d_cosim wrapper |
-| `benches/` | ngspice decks and their Python measurement (`squall_meas`) |
-| `tests/` | tests of the measurement code and the logic, with `cases/` |
-| `signoff/` | the configuration, the locked limits and `pending` |
-| `doc/` | datasheet, design review table, failure notes and plots |
+| `benches/` | ngspice decks and their Python measurement (`squall_meas`), and the configurations of the recorded runs (`records.toml`, `crossings.toml`) |
+| `tests/` | tests of the measurement code and the logic, with `cases/` and the planted faults in `faults/` |
+| `signoff/` | the configurations (`squall.toml` for every row, `pa_core.toml` for the drawn power cell), the locked limits and `pending` |
+| `doc/` | datasheet, design review table, failure notes, plots, the layout picture and the records of the runs kept outside CI (`records/`) |
 
 ## Speed
 
