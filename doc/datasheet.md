@@ -94,9 +94,9 @@ within 0.02 dB, 0.06 points and 0.07 mW at tt, ss_hot and ff_hot (`doc/records/p
 The fmax of the 16 extracted common-source segments with their feed lines is 0.909 of one unit
 cell's at tt (41.8 GHz against 46.0 GHz). Mu's least value lies at 20 GHz, the end of the row's
 band, where the output is almost lossless, and a sweep from 0.01 to 60 GHz shows one turn inside
-the band, near 4.5 GHz (`doc/records/mu_sweep.md`). The plan's design targets of 9 dBm P1dB at
-ss_hot and 62 mW supply power are met within 0.9 mW (62.9 mW at tt), and the aim of 10 dBm P1dB
-at every corner is missed at ss_hot (9.5 dBm).
+the band, near 4.5 GHz (`doc/records/mu_sweep.md`). P1dB meets the plan's design target of 9 dBm at
+ss_hot, the supply power of 62.9 mW at tt is 0.9 mW above its design target of 62 mW, and the aim
+of 10 dBm P1dB at every corner is missed at ss_hot (9.5 dBm).
 
 ## Stress margins
 
