@@ -87,7 +87,7 @@ C {devices/lab_pin.sym} 640 630 0 1 {name=l41 sig_type=std_logic lab=VBPA}
 C {devices/lab_pin.sym} 600 660 0 0 {name=l42 sig_type=std_logic lab=ENI}
 C {devices/lab_pin.sym} 640 690 0 1 {name=l43 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 640 660 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {bias pass, low vt and 4 um so it still conducts at ss_cold with its source at VBPA (about 2 kohm there); C7 keeps RF off it, so it does not rectify} 680 600 0 0 0.2 0.2 {}
+T {bias pass, low vt and 4 um so it still conducts at ss_cold with its source at VBPA; C7 keeps RF off it, so it does not rectify} 680 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 660 0 0 {name=M7 W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1060 630 0 1 {name=l45 sig_type=std_logic lab=OUT}

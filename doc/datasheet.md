@@ -60,7 +60,9 @@ the detcmp bench,
 
 The factor 10^(1.4/10) sets the comparator's trip 1.4 dB above the square-law power. The detector
 trips 0.2 to 1.2 dB below that power over the corners, and the search ends on the largest code
-below the trip, so the offset puts the trim error on both sides of the target.
+below the trip, so the offset puts the trim error on both sides of the target. The 1.4 dB was
+chosen from whole runs at these five corners during design, so the trim errors below are not
+an independent check of it.
 
 | Corner | Top level (dBm) | Target (dBm) | Code | Output (dBm) | Trim error (dB) |
 |---|---|---|---|---|---|
