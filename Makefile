@@ -7,7 +7,7 @@ NETLISTS := $(patsubst design/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
 .PHONY: all netlists logic lines test sim signoff fmax-sweep review-runs clean
 
-all: netlists logic layout
+all: netlists logic model layout
 
 netlists: $(NETLISTS)
 
@@ -21,7 +21,8 @@ clean:
 
 # logic
 # sar_ctrl_cosim.vvp is the image that d_cosim loads in ngspice
-LOGIC_IMAGES := build/logic/sar_ctrl_cosim.vvp build/logic/tb_sar_ctrl.vvp build/logic/tb_reset.vvp
+LOGIC_IMAGES := build/logic/sar_ctrl_cosim.vvp build/logic/tb_sar_ctrl.vvp build/logic/tb_reset.vvp \
+	build/logic/tb_search.vvp
 
 logic: $(LOGIC_IMAGES)
 
@@ -29,9 +30,28 @@ build/logic/%.vvp: logic/%.sv logic/sar_ctrl.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -s $* -o $@ $^
 
+build/logic/tb_search.vvp: logic/tb_search.sv logic/analog_response.sv logic/analog_response_tt.svh \
+		logic/sar_ctrl.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -I logic -s tb_search -o $@ $(filter %.sv,$^)
+
+# envelope model; the model bench compiles its own copy into its run folder
+.PHONY: model
+model: build/model/pa_env.osdi
+
+build/model/pa_env.osdi: model/pa_env.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 # tests
-test: netlists logic
+test: netlists logic model
 	$(PYTHON) -m pytest -q tests
+
+# search logic through the stock OpenROAD flow, as the flow bench runs it
+.PHONY: flow
+flow:
+	@mkdir -p build/flow
+	SIGNOFF_DIR=$(abspath build/flow) $(PYTHON) benches/flow.py
 
 # drawn power cell and feed metal, GDS into build/layout
 .PHONY: layout layout-png
@@ -107,3 +127,26 @@ r1: netlists layout
 .PHONY: pa-comp-cw
 pa-comp-cw: netlists layout
 	signoff sim benches/records.toml pa_comp_cw --corner tt,ss_hot,ff_hot -j 2 --out build/pa_comp_cw
+
+# recorded thin-oxide stress over the search at the fast corners
+.PHONY: stress-record
+stress-record: netlists logic layout
+	signoff sim benches/records.toml whole_stress --corner ff_hot,ff_cold -j 2 --out build/whole_stress
+
+# recorded absolute maximum input drive at every corner
+.PHONY: abs-max
+abs-max: netlists layout
+	signoff sim benches/records.toml abs_max -j 2 --out build/abs_max
+
+# recorded envelope-model runs at every corner: trim error every 0.02 dB, AM-AM and AM-PM
+.PHONY: model-record
+model-record: netlists logic model layout
+	signoff sim benches/records.toml model_record -j 2 --out build/model_record
+	$(PYTHON) doc/model_record.py build/model_record/spec/model_record --out doc
+
+# the logic bench's analog parameters, generated from the model bench at tt and committed
+.PHONY: logic-params
+logic-params: netlists logic model layout
+	signoff sim $(CONFIG) model --corner tt --out build/logic_params
+	$(PYTHON) benches/model_svh.py build/logic_params/spec/model/tt/command.log \
+		"make logic-params (signoff sim signoff/squall.toml model --corner tt)"

@@ -18,6 +18,7 @@ module tb_reset;
 
   int passed = 0;
   int failed = 0;
+  int unknown_after_reset = 0;
 
   sar_ctrl dut (.*);
 
@@ -42,6 +43,7 @@ module tb_reset;
     int count;
 
     count = unknown_bits();
+    unknown_after_reset += count;
     if (count == 0) begin
       passed++;
     end else begin
@@ -61,11 +63,9 @@ module tb_reset;
     end
   endtask
 
-  // Asserts reset a quarter period after a rising edge, holds it for three clocks and releases it
-  // a quarter period after another, then checks every clock for a while.
-  task automatic reset_and_run(input string what, input int clocks);
-    @(posedge clk);
-    #(PERIOD / 4);
+  // Asserts reset now, holds it for three clocks and releases it a quarter period after a rising
+  // edge, then checks every clock for a while.
+  task automatic reset_now(input string what, input int clocks);
     rst_n = 1'b0;
     #1;
     check_known({what, ", reset asserted"});
@@ -81,6 +81,28 @@ module tb_reset;
       #1;
       check_known({what, ", after release"});
     end
+  endtask
+
+  task automatic reset_and_run(input string what, input int clocks);
+    @(posedge clk);
+    #(PERIOD / 4);
+    reset_now(what, clocks);
+  endtask
+
+  // Starts a search from idle and asserts reset offset after the rising edge that comes the given
+  // number of clocks after the sampled start edge. start falls while reset is held, so the logic
+  // is idle again when the next call raises it.
+  task automatic reset_in_search(input int clocks, input time offset);
+    @(negedge clk);
+    start = 1'b1;
+    @(posedge clk);
+    repeat (clocks) @(posedge clk);
+    #offset;
+    fork
+      reset_now($sformatf("search clock %0d, %s", clocks,
+                          offset < PERIOD / 2 ? "clk high" : "clk low"), 4);
+      #(PERIOD / 8) start = 1'b0;
+    join
   endtask
 
   initial begin
@@ -163,12 +185,39 @@ module tb_reset;
       check_known("unknown inputs, after release");
     end
 
+    // every clock of a search and the clocks after done, in both halves of the clock
+    start = 1'b0;
+    repeat (20) @(posedge clk);
+    for (int clock = 0; clock < 19; clock++) begin
+      reset_in_search(clock, PERIOD / 4);
+      reset_in_search(clock, 3 * PERIOD / 4);
+    end
+
+    // done
+    start = 1'b0;
+    repeat (2) @(negedge clk);
+    start = 1'b1;
+    for (int clock = 0; clock < 40 && done !== 1'b1; clock++)
+      @(posedge clk);
+    check_known("done, before reset");
+    if (done === 1'b1) begin
+      passed++;
+    end else begin
+      failed++;
+      $display("FAIL at %0t: done did not rise before the reset", $time);
+    end
+    repeat (3) @(posedge clk);
+    #(PERIOD / 4);
+    reset_now("done", 20);
+
     if (failed != 0)
       $fatal(0);
     $finish(0);
   end
 
-  final
+  final begin
+    $display("unknown output bits after reset: %0d", unknown_after_reset);
     $display("%0d passed, %0d failed", passed, failed);
+  end
 
 endmodule

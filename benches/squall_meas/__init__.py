@@ -8,3 +8,4 @@ from .twoport import (Extrapolation, fmax_extrapolated, mason_u, mu, mu_min, s_f
                       y_from_s, y_parameters)
 from .trim import error_db, largest_step_db, target_dbm, tgt_volts, worst_error_db
 from .settling import Settling, envelope, hold_drift_db, level_db, settling
+from .testbench import Summary, summary, unknown_after_reset

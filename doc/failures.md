@@ -211,3 +211,24 @@ compressed output, which the output power figure leaves out. At ss_hot the floor
 search then ended two codes low, 2.13 dB under the target. The target's formula now sets the
 trip 1.4 dB above the target, which puts the error within 1 dB at every corner. The spread of
 the trip over the corners, about 1 dB, is not mended and is on the pending list.
+
+## Detector transfer read before it settled
+
+The first cut of the model bench stepped the detector's input every 30 ns and read V(DETP) -
+V(DETN) over the last 10 ns. Near the trip the difference still moved by 1 to 5 mV from one 10 ns
+window to the next at tt and by up to 4 mV at ss_cold, 0.2 to 0.5 dB of trip, and at ss_cold the
+first step after each jump of V(TGT) read 20 mV wrong. Each filter section is about 3 ns alone,
+but the load node and the second section load each other, so the slow pole is about 10 ns at tt
+and 13 ns at ss_cold. The bench now holds each amplitude for 70 ns, leads each target with an
+unread 150 ns step, and fails when the two steps either side of a trip move by more than 0.3 mV
+between their last two windows. The search strobes 100 ns after each code, so the search itself
+reads a settled detector.
+
+## Envelope model without class-AB expansion
+
+The first form of pa_env was a Rapp limiter on the small-signal gain. The power cell's gain
+rises with drive before it compresses, by 1.0 dB at code 15 and 1.5 dB at code 7 at tt, because
+the segments are biased deep in class AB, so a limiter alone cannot follow the stepped runs
+near the nominal drive. pa_env now raises the gain with drive by a factor
+1 + expansion y^2 / (1 + y^2) ahead of the limiter, which fits the three stepped codes within
+0.17 dB at tt and 0.33 dB at ff_cold.
