@@ -29,6 +29,8 @@ STEP_CYCLES = 10
 SETTLE_CYCLES = 4
 STEP_START = 10e-9
 STEP_CODES = (15, 11, 7)
+HARMONIC_ORDERS = (2, 3)
+HARMONIC_POINTS = 12
 
 # detector runs: three targets over the corner's own top 6 dB and a little below, amplitudes
 # around each trip
@@ -174,16 +176,21 @@ def read_steps(folder, code):
     t = plot[plot.scale]
     if t[-1] < step_stop() - 2e-12:
         raise MeasurementError(f"the stepped run at code {code} stops at {t[-1]:.4g} s")
-    pin, vout, phase = [], [], []
+    pin, vout, phase, harmonic = [], [], [], []
     for k in range(len(step_levels())):
         start = STEP_START + k * STEP_CYCLES * PERIOD
         settled, stop = start + SETTLE_CYCLES * PERIOD, start + STEP_CYCLES * PERIOD
         source = phasor(t, plot["v(src)"], F0, settled, stop)
         output = phasor(t, plot["v(rfout)"], F0, settled, stop)
+        # the 10 ps step gives H3 about 14 points a period, which the phasor's exact
+        # integral of the piecewise-linear curve takes within a few percent
+        harmonics = [phasor(t, plot["v(rfout)"], order * F0, settled, stop,
+                            minimum_points=HARMONIC_POINTS) for order in HARMONIC_ORDERS]
         pin.append(available_dbm(abs(source), LOAD_OHMS))
         vout.append(abs(output))
         phase.append(math.degrees(np.angle(output / source)))
-    return np.array(pin), np.array(vout), np.unwrap(np.radians(phase))
+        harmonic.append(law.harmonic_ratio(output, harmonics))
+    return (np.array(pin), np.array(vout), np.unwrap(np.radians(phase)), np.array(harmonic))
 
 
 def read_det(folder, targets_dbm):
@@ -228,9 +235,10 @@ def compile_model(folder):
         raise BenchError(f"openvaf failed on {source}, see openvaf.log")
 
 
-def model_card(fit, detector, phase, vdd):
+def model_card(fit, detector, phase, harmonic, vdd):
     values = {f"gain_db_{code}": gain for code, gain in enumerate(fit.gain_db)}
     values.update({f"vsat_{code}": fit.vsat[code] for code in law.STEPPED_CODES})
+    values.update({f"harm_{code}": harmonic[code] for code in law.STEPPED_CODES})
     values.update(expansion=fit.expansion, a_half=fit.a_half, smooth=fit.smooth,
                   pm_expansion_deg=phase.pm_expansion_deg,
                   pm_compression_deg=phase.pm_compression_deg,
@@ -394,6 +402,18 @@ def record(folder, card, vdd, levels_dbm, pin, target_list, results, errors):
     (folder / "trim_grid.csv").write_text("\n".join(rows) + "\n")
     rows = ["code,pout_dbm"] + [f"{code},{level:.4f}" for code, level in enumerate(levels_dbm)]
     (folder / "levels.csv").write_text("\n".join(rows) + "\n")
+    (folder / "source.txt").write_text(source_state() + "\n")
+
+
+def source_state():
+    """The commit that the run was made on, and whether the tree differed from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                          capture_output=True, text=True)
+    if head.returncode != 0:
+        return "not a git checkout"
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                             capture_output=True, text=True).stdout.strip()
+    return head.stdout.strip() + (" with uncommitted changes" if changed else "")
 
 
 def arguments():
@@ -427,16 +447,20 @@ def main():
 
         # fit
         gain_db = [20 * math.log10(abs(gains[code])) for code in range(16)]
-        amplitudes = {code: (amplitude_of(pin), vout) for code, (pin, vout, _) in measured.items()}
+        amplitudes = {code: (amplitude_of(pin), vout)
+                      for code, (pin, vout, _, _) in measured.items()}
         fit = law.fit_power(gain_db, amplitudes)
         phase = law.fit_phase(fit, {code: (amplitude_of(pin), np.degrees(ph))
-                                    for code, (pin, _, ph) in measured.items()})
-        values, card = model_card(fit, detector, phase, vdd)
+                                    for code, (pin, _, ph, _) in measured.items()})
+        # the harmonics at the nominal drive, where every search runs
+        harmonic = {code: float(np.interp(DRIVE_DBM, pin, ratio))
+                    for code, (pin, _, _, ratio) in measured.items()}
+        values, card = model_card(fit, detector, phase, harmonic, vdd)
         for name, value in values.items():
             print(f"pa_env {name} {value:.6g}")
 
         # transistor P1dB at the top code
-        pin15, vout15, _ = measured[15]
+        pin15, vout15, _, _ = measured[15]
         transistor = compression_point(pin15, [dbm_of(v) for v in vout15])
 
         # model levels at the nominal drive, then its stepped drive at the top code

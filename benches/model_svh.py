@@ -7,8 +7,8 @@ from pathlib import Path
 
 LINE = re.compile(r"^pa_env (\w+) (\S+)$")
 NAMES = ([f"gain_db_{code}" for code in range(16)]
-         + ["expansion", "a_half", "vsat_7", "vsat_11", "vsat_15", "smooth", "k_det", "a_det",
-            "v_off"])
+         + ["expansion", "a_half", "vsat_7", "vsat_11", "vsat_15", "smooth", "harm_7", "harm_11",
+            "harm_15", "k_det", "a_det", "v_off"])
 
 
 def parameters(text):

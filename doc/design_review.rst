@@ -6,7 +6,9 @@ specification and the plan. A second reading of the plan and the specification a
 and R9 was found in this design's own runs. F1 to F4 were found by reading the first whole
 circuit's netlists and raw files. B1 to B5 were found by one reviewer who was given the
 specification, the plan and the change that made the segment gate bias a designed quantity, and
-who worked cases through it at the corners. Each fault is given with its failing case, its
+who worked cases through it at the corners. M1 to M4 were found by the envelope model's bench
+and the recorded runs of the datasheet (``make model-record``, ``make stress-record``,
+``make abs-max``). Each fault is given with its failing case, its
 severity, the fix and what covers it. Results come from the run
 ``signoff run signoff/squall.toml`` on commit c908aca, made the way ``.ci/run`` makes it, with
 the power cell extracted (capacitance only) and every other block as its schematic, unless a row
@@ -185,3 +187,41 @@ names another run.
        described the two-clock trial and the old bias.
      - Rewritten with this change.
      - Read again with this change.
+   * - M1
+     - medium
+     - During the search at ff the comparator and the kit buffers pass 1.98 V at logic edges:
+       2.135 V on the comparator's output buffer (unloaded) and 2.077 V on an enable buffer at
+       ff_cold, 2.066 V Vgd inside the comparator at the strobe, and up to 6.3 ns above 1.981 V on
+       the comparator's latch nodes. pa_comp holds the logic static, so the stress rows do not
+       see it.
+     - None yet. The edges come from the kit cells at a 1.98 V supply with the bench's 100 ps
+       logic edges and no wire load on the comparator's output.
+     - ``make stress-record`` (doc/records/whole_stress.md). Listed (stress_search_logic).
+   * - M2
+     - low
+     - During the search the RF path's worst Vgd is 1.830 V (ff_hot) and 1.886 V (ff_cold), on
+       segment 3's series switch about 6 ns after a code step, 50 to 116 mV above what pa_comp
+       gives at the top code, and the common-source drains of off segments rise to 1.63 V under
+       their cascodes.
+     - None needed: within 1.98 V with 94 mV of margin.
+     - ``make stress-record``.
+   * - M3
+     - low
+     - The model bench's first detector runs read V(DETP) - V(DETN) 30 ns after each step, while
+       the detector's slow pole is about 10 ns (13 ns at ss_cold) because its two filter
+       sections load each other. The reading moved by up to 5 mV between windows near the trip.
+     - 70 ns steps, an unread lead step at each target, and a settling check around each trip.
+       The search strobes 100 ns after each code, so it reads a settled detector.
+     - model bench at every corner: at most 0.2 mV of drift around the trips.
+   * - M4
+     - medium
+     - The detector with the comparator alone trips within 0.12 dB of the square law at tt,
+       which the model takes, but in the whole circuit the trip is 0.53 dB early at tt. RFOUT
+       carries H2 at -8 to -14 dBc at tt, and the detector sees the total rms, 0.3 to 0.66 dB
+       above the fundamental. The model's output therefore lies 0.4 to 1.8 dB above the target
+       with the 1.4 dB trip offset, while the whole circuit lands 0.01 to 1.09 dB above it.
+     - Not mended. The output network needs a second section or a trap at 4.8 GHz, after which
+       the trip offset is set again.
+     - Detector and comparator alone at the whole circuit's V(TGT) with the measured harmonics
+       (doc/failures.md). model bench err_max_db 1.02 to 1.76 dB, whole err_db 0.01 to
+       1.09 dB. Listed (output_harmonics, detector_trip_spread).

@@ -3,7 +3,6 @@
 import argparse
 import csv
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -18,6 +17,11 @@ from squall_meas import MeasurementError, compression_point  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
+PARAMETER = re.compile(r"^pa_env (\w+) (\S+)$")
+PARAMETERS = (["expansion", "a_half", "smooth", "vsat_7", "vsat_11", "vsat_15", "harm_7",
+               "harm_11", "harm_15", "k_det", "a_det", "v_off", "pm_expansion_deg",
+               "pm_compression_deg"]
+              + [f"gain_db_{code}" for code in range(16)])
 NOMINAL_DBM = -9.4
 
 
@@ -45,9 +49,22 @@ def figures(path):
     return found
 
 
+def parameters(path):
+    found = {}
+    for line in path.read_text().splitlines():
+        match = PARAMETER.match(line.strip())
+        if match:
+            found[match[1]] = float(match[2])
+    missing = [name for name in PARAMETERS if name not in found]
+    if missing:
+        raise MeasurementError(f"{path} gives no {', '.join(missing)}")
+    return found
+
+
 def corner_data(run, corner):
     folder = run / corner
     return {"figures": figures(folder / "command.log"),
+            "parameters": parameters(folder / "command.log"),
             "grid": read_csv(folder / "trim_grid.csv"),
             "amam": read_csv(folder / "am_am_pm.csv"),
             "levels": read_csv(folder / "levels.csv")}
@@ -65,9 +82,8 @@ def code_summary(amam):
             p1db = f"{compression_point(pin, pout).p1db_out_dbm:.2f}"
         except MeasurementError:
             p1db = "beyond the sweep"
-        nominal = int(np.argmin(abs(pin - NOMINAL_DBM)))
-        rows.append((code, pout[0] - pin[0], pout[nominal] - pin[nominal], p1db,
-                     phase[nominal], phase[np.argmax(abs(phase))]))
+        rows.append((code, pout[0] - pin[0], np.interp(NOMINAL_DBM, pin, pout) - NOMINAL_DBM,
+                     p1db, np.interp(NOMINAL_DBM, pin, phase), phase[np.argmax(abs(phase))]))
     return rows
 
 
@@ -81,7 +97,7 @@ def plot_trim(data, path):
                   label=corner, linewidth=1)
     axis.axhline(2, color="k", linestyle="--", linewidth=0.8)
     axis.axhline(-2, color="k", linestyle="--", linewidth=0.8)
-    axis.set_xlabel("target below the top level (dB)")
+    axis.set_xlabel("target relative to the top level (dB)")
     axis.set_ylabel("output minus target (dB)")
     axis.set_title("Trim error across targets, envelope model")
     axis.grid(True, linewidth=0.3)
@@ -112,16 +128,22 @@ def plot_amam(amam, path):
     plt.close(figure)
 
 
-def commit():
-    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                            text=True)
-    return result.stdout.strip() or "unknown"
+def source(run):
+    states = set()
+    for corner in CORNERS:
+        path = run / corner / "source.txt"
+        if not path.is_file():
+            raise MeasurementError(f"{path} is missing")
+        states.add(path.read_text().strip())
+    if len(states) != 1:
+        raise MeasurementError(f"the corners were run on different trees: {sorted(states)}")
+    return states.pop()
 
 
-def report(data, run):
+def report(data, run, state):
     lines = ["# Envelope model record", "",
              "Written by doc/model_record.py from `make model-record` (the records bench",
-             f"model_record, `benches/model.py --record`, in {run}), commit {commit()}. Each",
+             f"model_record, `benches/model.py --record`, in {run}), run on commit {state}. Each",
              "corner fits pa_env to its own transistor runs (power cell extracted, other blocks",
              "schematic) and then runs the search on the model with sar_ctrl through d_cosim.",
              "Figures below are from the model.", "",
@@ -133,6 +155,12 @@ def report(data, run):
         lines.append(f"| {corner} | {int(found['targets'])} | {found['err_max_db']:.2f} | "
                      f"{found['p1db_model_dbm']:.2f} | {found['p1db_transistor_dbm']:.2f} |")
     lines += ["", "The curves are in doc/trim_error.png.", "",
+              "## Fitted parameters", "",
+              "| Parameter | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 1) + "|"]
+    for name in PARAMETERS:
+        cells = [f"{data[c]['parameters'][name]:.4g}" for c in CORNERS]
+        lines.append(f"| {name} | " + " | ".join(cells) + " |")
+    lines += ["",
               "## Output at the nominal drive (-9.4 dBm available), by code", "",
               "| Code | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 1) + "|"]
     for code in range(16):
@@ -155,13 +183,14 @@ def main():
     options = parser.parse_args()
     try:
         data = {corner: corner_data(options.run, corner) for corner in CORNERS}
+        state = source(options.run)
     except MeasurementError as error:
         print(f"model_record: {error}", file=sys.stderr)
         return 1
     plot_trim(data, options.out / "trim_error.png")
     plot_amam(data["tt"]["amam"], options.out / "am_am_pm.png")
     (options.out / "records").mkdir(exist_ok=True)
-    (options.out / "records" / "model.md").write_text(report(data, options.run))
+    (options.out / "records" / "model.md").write_text(report(data, options.run, state))
     return 0
 
 

@@ -45,6 +45,16 @@ module analog_response #(
       return VSAT_11 + (VSAT_15 - VSAT_11) * (n - 11) / 4.0;
   endfunction
 
+  // harmonic power over the fundamental's, flat below code 7
+  function automatic real harmonic(input int n);
+    if (n < 7)
+      return HARM_7;
+    else if (n < 11)
+      return HARM_7 + (HARM_11 - HARM_7) * (n - 7) / 4.0;
+    else
+      return HARM_11 + (HARM_15 - HARM_11) * (n - 11) / 4.0;
+  endfunction
+
   // available input power to peak amplitude
   function automatic real amplitude(input real dbm);
     return $sqrt(2.0 * R_LOAD * 1.0e-3 * 10.0 ** (dbm / 10.0));
@@ -78,7 +88,7 @@ module analog_response #(
 
     half = (tgt_volts - tgtref_volts) / 2.0;
     tap = K_DET * output_volts(n, dbm);
-    return A_DET * (tap ** 2 / 2.0 - half ** 2) + V_OFF;
+    return A_DET * (tap ** 2 / 2.0 * (1.0 + harmonic(n)) - half ** 2) + V_OFF;
   endfunction
 
   // SR latch

@@ -43,13 +43,18 @@ module pa_env(in, c3, c2, c1, c0, tgt, tgtref, out, pm, detp, detn, vss);
   parameter real pm_expansion_deg = 0.0;
   parameter real pm_compression_deg = 0.0;
 
+  // harmonic power over the fundamental's at RFOUT, at the nominal drive
+  parameter real harm_7 = 0.0 from [0:inf);
+  parameter real harm_11 = 0.0 from [0:inf);
+  parameter real harm_15 = 0.0 from [0:inf);
+
   // detector
   parameter real k_det = 0.33 from (0:inf);
   parameter real a_det = 1.0;
   parameter real v_off = 0.0;
   parameter real v_mid = 1.0;
 
-  real n, gain_db, vsat, a, y2, u, x2, vout, d, diff;
+  real n, gain_db, vsat, harmonic, a, y2, u, x2, vout, d, diff;
 
   analog function real level;
     input v, vlogic;
@@ -68,12 +73,16 @@ module pa_env(in, c3, c2, c1, c0, tgt, tgtref, out, pm, detp, detn, vss);
       + `TABLE(12, gain_db_12) + `TABLE(13, gain_db_13) + `TABLE(14, gain_db_14)
       + `TABLE(15, gain_db_15);
 
-    if (n < 7.0)
+    if (n < 7.0) begin
       vsat = vsat_7 * (n + 1.0) / 8.0;
-    else if (n < 11.0)
+      harmonic = harm_7;
+    end else if (n < 11.0) begin
       vsat = vsat_7 + (n - 7.0) / 4.0 * (vsat_11 - vsat_7);
-    else
+      harmonic = harm_7 + (n - 7.0) / 4.0 * (harm_11 - harm_7);
+    end else begin
       vsat = vsat_11 + (n - 11.0) / 4.0 * (vsat_15 - vsat_11);
+      harmonic = harm_11 + (n - 11.0) / 4.0 * (harm_15 - harm_11);
+    end
 
     // amplitude
     a = max(V(in, vss), 0.0);
@@ -86,9 +95,9 @@ module pa_env(in, c3, c2, c1, c0, tgt, tgtref, out, pm, detp, detn, vss);
     // phase change from small signal, in degrees as volts
     V(pm, vss) <+ pm_expansion_deg * y2 / (1.0 + y2) + pm_compression_deg * x2 / (1.0 + x2);
 
-    // detector
+    // detector: the tap passes the harmonics, so the square law sees their power too
     d = (V(tgt, vss) - V(tgtref, vss)) / 2.0;
-    diff = a_det * (pow(k_det * vout, 2.0) / 2.0 - d * d) + v_off;
+    diff = a_det * (pow(k_det * vout, 2.0) / 2.0 * (1.0 + harmonic) - d * d) + v_off;
     V(detp, vss) <+ v_mid + diff / 2.0;
     V(detn, vss) <+ v_mid - diff / 2.0;
   end

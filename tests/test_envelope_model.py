@@ -51,6 +51,30 @@ def test_detector_rises_with_power_and_is_zero_at_the_trip():
     assert law.detector_diff(0.9 * trip, tgtref + 2 * d, tgtref, k, 1.0, 0.0) < 0
 
 
+def test_harmonics_move_the_trip_by_their_power_ratio():
+    k, tgtref, d = 0.33, 0.9, 0.2
+    trip = math.sqrt(2) * d / k
+    early = trip / math.sqrt(1.12)
+    assert law.detector_diff(early, tgtref + 2 * d, tgtref, k, 1.0, 0.0, 0.12) \
+        == pytest.approx(0.0, abs=1e-12)
+    assert law.detector_diff(early, tgtref + 2 * d, tgtref, k, 1.0, 0.0) < 0
+
+
+def test_harmonic_ratio_and_its_code_law():
+    assert law.harmonic_ratio(2.0, [0.4 + 0.3j, 0.2j]) == pytest.approx((0.25 + 0.04) / 4)
+    assert law.harmonic_ratio(-1.0, [0.1]) == pytest.approx(0.01)
+    harmonic = {7: 0.15, 11: 0.07, 15: 0.03}
+    assert law.harmonic_at(9, harmonic) == pytest.approx(0.11)
+    assert law.harmonic_at(13, harmonic) == pytest.approx(0.05)
+    assert law.harmonic_at(2, harmonic) == pytest.approx(0.15)
+    with pytest.raises(MeasurementError):
+        law.harmonic_ratio(0.0, [0.1])
+    with pytest.raises(MeasurementError):
+        law.harmonic_ratio(1.0, [float("nan")])
+    with pytest.raises(MeasurementError):
+        law.harmonic_ratio(1.0, [])
+
+
 # power fit
 
 def test_power_fit_recovers_known_parameters():
@@ -180,7 +204,8 @@ def test_targets_cover_both_ends_and_every_code_step():
 
 def model_log():
     names = [f"gain_db_{code}" for code in range(16)] + [
-        "expansion", "a_half", "vsat_7", "vsat_11", "vsat_15", "smooth", "k_det", "a_det", "v_off"]
+        "expansion", "a_half", "vsat_7", "vsat_11", "vsat_15", "smooth", "harm_7", "harm_11",
+        "harm_15", "k_det", "a_det", "v_off"]
     return "\n".join(f"pa_env {name} {index + 0.5}" for index, name in enumerate(names))
 
 
@@ -188,10 +213,10 @@ def test_svh_takes_every_parameter_from_the_log():
     import model_svh
     values = model_svh.parameters("err_max_db = 1.2\n" + model_log())
     assert values["gain_db_0"] == 0.5 and values["gain_db_15"] == 15.5
-    assert values["v_off"] == 24.5
+    assert values["v_off"] == 27.5
     text = model_svh.header(values, "a run")
     assert "parameter real GAIN_DB_15 = 15.5," in text
-    assert text.rstrip().endswith("parameter real V_OFF = 24.5")
+    assert text.rstrip().endswith("parameter real V_OFF = 27.5")
 
 
 def test_svh_rejects_a_missing_or_doubled_parameter():

@@ -52,6 +52,15 @@ def vsat_at(code, vsat):
                              v11 + (code - 11) / 4 * (v15 - v11)))
 
 
+def harmonic_at(code, harmonic):
+    """Harmonic power over the fundamental's at RFOUT, linear between codes 7, 11 and 15."""
+    h7, h11, h15 = (harmonic[c] for c in STEPPED_CODES)
+    code = np.asarray(code, dtype=float)
+    return np.where(code < 7, h7,
+                    np.where(code < 11, h7 + (code - 7) / 4 * (h11 - h7),
+                             h11 + (code - 11) / 4 * (h15 - h11)))
+
+
 def linear_output(a, gain_db, expansion, a_half):
     """Output before saturation: the small-signal gain, raised by the class-AB expansion."""
     a = np.asarray(a, dtype=float)
@@ -136,10 +145,26 @@ def fit_phase(fit, steps):
                     rms_deg=float(np.sqrt(np.mean(error ** 2))))
 
 
-def detector_diff(vout, tgt, tgtref, k_det, a_det, v_off):
-    """pa_env's V(DETP) - V(DETN): square law of the tapped output against the target."""
+def detector_diff(vout, tgt, tgtref, k_det, a_det, v_off, harmonic=0.0):
+    """pa_env's V(DETP) - V(DETN): square law of the tapped output against the target.
+
+    vout is the fundamental's amplitude, and harmonic the power of the harmonics over the
+    fundamental's, which the square law adds because the tap passes them unchanged.
+    """
     d = (np.asarray(tgt, dtype=float) - tgtref) / 2
-    return a_det * ((k_det * np.asarray(vout, dtype=float)) ** 2 / 2 - d ** 2) + v_off
+    mean_square = (k_det * np.asarray(vout, dtype=float)) ** 2 / 2 * (1 + np.asarray(harmonic))
+    return a_det * (mean_square - d ** 2) + v_off
+
+
+def harmonic_ratio(fundamental, harmonics):
+    """Power of the harmonics over the fundamental's, from their complex amplitudes."""
+    first = abs(complex(fundamental))
+    if not first > 0 or not math.isfinite(first):
+        raise MeasurementError(f"the fundamental's amplitude is {first}")
+    values = [abs(complex(value)) for value in harmonics]
+    if not values or not all(math.isfinite(value) for value in values):
+        raise MeasurementError("harmonic amplitudes must be a finite list")
+    return sum(value ** 2 for value in values) / first ** 2
 
 
 def fit_detector(rows, tgtref, drift_limit=DRIFT_LIMIT_V):

@@ -58,9 +58,11 @@ which CI prints.
 
 ## Tools
 
-The project needs, on PATH: xschem, ngspice (45, with d_cosim), Icarus Verilog (iverilog and
-vvp), Magic, GNU make and patch, Python 3 with the packages in `requirements.txt`, the SKY130 PDK under
-`$PDK_ROOT`, and `signoff`, the sign-off command. `signoff` judges the project and prints a verdict
+The project needs, on PATH: xschem, ngspice (45, with d_cosim and OSDI), OpenVAF, Icarus Verilog
+(iverilog and vvp), Magic, Yosys (with read_slang), OpenROAD and KLayout, GNU make and patch,
+Python 3 with the packages in `requirements.txt`, the SKY130 PDK under `$PDK_ROOT`, the stock
+OpenROAD flow scripts under `$FLOW_HOME` (with PyYAML for their own scripts), and `signoff`, the
+sign-off command. `signoff` judges the project and prints a verdict
 on its last line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is on the pending list, and anything else is a failure.
 
@@ -79,8 +81,13 @@ make test    # the tests of the measurement code, the logic testbenches and the 
 `design/lines.py` and an extraction of the drawn feed metal),
 `make fmax-sweep` and `make review-runs` (the recorded runs of the design review), `make crossings`,
 `make r1`, `make mu-sweep` and `make pa-comp-cw` (the crossings of the operating ranges, the
-large-signal `seg_sw` run, the wide stability sweep and the CW check of pa_comp, each recorded
-in `doc/records`) and `make plots` (the datasheet's curves,
+large-signal `seg_sw` run, the wide stability sweep and the CW check of pa_comp), `make
+stress-record` (thin-oxide stress during the search at ff), `make abs-max` (the absolute maximum
+input drive) and `make model-record` (the envelope model's trim error every 0.02 dB and its AM-AM
+and AM-PM at every code, at every corner), each recorded in `doc/records`, `make model` (pa_env
+compiled by OpenVAF), `make flow` (the stock OpenROAD flow of `sar_ctrl` into `build/flow`),
+`make logic-params` (rewrites `logic/analog_response_tt.svh` from the model bench at tt) and
+`make plots` (the datasheet's curves,
 from the tt runs of the latest `signoff run`; `PLOTS_RUN` points it at another run folder). A bench runs alone at one corner with
 `signoff sim signoff/squall.toml BENCH --corner tt`.
 
@@ -90,7 +97,8 @@ from the tt runs of the latest `signoff run`; `PLOTS_RUN` points it at another r
 |---|---|
 | `design/` | xschem leaf cells and symbols (`drv`, `seg_sw`, `pa_core`, `pa_core_cs`, `bias`, `det`, `cmp`), SPICE levels above (`ind`, `lines`, `omatch`, `pa_cell`, `squall_analog`) and the generator of `lines` |
 | `layout/` | the Magic script that draws `pa_core`, `pa_core_cs` and the feed metal, and the extraction that joins each device's fingers |
-| `logic/` | `sar_ctrl.sv`, its testbenches and its d_cosim wrapper |
+| `logic/` | `sar_ctrl.sv`, its testbenches, the behavioural analog response that the search bench runs against, its d_cosim wrapper, and the OpenROAD flow's configuration and constraints (`flow/`) |
+| `model/` | `pa_env.va`, the Verilog-A envelope model of gain, compression and detector |
 | `benches/` | ngspice decks and their Python measurement (`squall_meas`), and the configurations of the recorded runs (`records.toml`, `crossings.toml`) |
 | `tests/` | tests of the measurement code and the logic, with `cases/` and the planted faults in `faults/` |
 | `signoff/` | the configurations (`squall.toml` for every row, `pa_core.toml` for the drawn power cell), the locked limits and `pending` |

@@ -232,3 +232,21 @@ the segments are biased deep in class AB, so a limiter alone cannot follow the s
 near the nominal drive. pa_env now raises the gain with drive by a factor
 1 + expansion y^2 / (1 + y^2) ahead of the limiter, which fits the three stepped codes within
 0.17 dB at tt and 0.33 dB at ff_cold.
+
+## Second harmonic at RFOUT moves the detector's trip
+
+The detector responds to the total rms at its tap, and the capacitive divider passes harmonics
+unchanged. The output network's single L-section (1.5 nH, 0.8 pF) barely filters 4.8 GHz, so
+RFOUT carries H2 at -8.4 dBc (code 8) to -14.1 dBc (code 15) at tt and about -15 dBc at ff_cold.
+The total rms then sits 0.3 to 0.66 dB above the fundamental, and the comparator trips that much
+earlier than a pure sine at the same V(TGT) would make it. Runs of the detector and comparator
+alone at the whole circuit's own V(TGT), with the search's strobe timing, trip at 11.290 dBm
+with a pure sine and at 10.824 dBm with the code-10 harmonic set measured in circuit, against
+about 10.88 dBm in the whole circuit (tt, ideal trip 11.405 dBm). The harmonics account for
+0.47 dB of the early trip at tt, the output not yet settled at the strobe for 0.03 dB, and V(TGT),
+strobe phase and decision memory for at most 0.06 dB together. At ff_cold they account for
+0.14 dB, and the tap ratio (0.314 against 0.3265) makes the detector trip 0.34 dB late. This is
+the untraced part of the note above, found after the 1.4 dB trip offset was set, so the offset
+includes it. Not mended: a trap at 4.8 GHz in the shunt arm took H2 to -22 dBc in one scratch
+run at tt but raised H3 to -21 dBc and cost 1 dB of output, so the output network needs a new
+design, after which the trip offset must be set again.
