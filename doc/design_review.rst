@@ -215,13 +215,16 @@ names another run.
      - model bench at every corner: at most 0.2 mV of drift around the trips.
    * - M4
      - medium
-     - The detector with the comparator alone trips within 0.12 dB of the square law at tt,
-       which the model takes, but in the whole circuit the trip is 0.53 dB early at tt. RFOUT
-       carries H2 at -8 to -14 dBc at tt, and the detector sees the total rms, 0.3 to 0.66 dB
-       above the fundamental. The model's output therefore lies 0.4 to 1.8 dB above the target
-       with the 1.4 dB trip offset, while the whole circuit lands 0.01 to 1.09 dB above it.
-     - Not mended. The output network needs a second section or a trap at 4.8 GHz, after which
-       the trip offset is set again.
+     - The detector with the comparator alone trips within 0.12 dB of the square law at tt, but in
+       the whole circuit the trip is 0.53 dB early at tt. RFOUT carries H2 at -8 to -14 dBc at
+       tt, and the detector sees the total rms, 0.2 to 0.66 dB above the fundamental. A model
+       fitted on the detector alone put the output 0.4 to 1.76 dB above the target with the
+       1.4 dB trip offset, while the whole circuit lands 0.01 to 1.09 dB above it.
+     - pa_env adds the harmonic power at RFOUT, measured by the model bench at codes 7, 11 and
+       15 at the nominal drive, to the detector's square law. The harmonics themselves are not
+       mended: the output network needs a second section or a trap at 4.8 GHz, after which the
+       trip offset is set again.
      - Detector and comparator alone at the whole circuit's V(TGT) with the measured harmonics
-       (doc/failures.md). model bench err_max_db 1.02 to 1.76 dB, whole err_db 0.01 to
-       1.09 dB. Listed (output_harmonics, detector_trip_spread).
+       (doc/failures.md). model bench: err_max_db 0.95 to 1.42 dB, and at the whole bench's
+       targets the model ends on the same code as the transistors at tt and ff_cold. Listed
+       (output_harmonics, detector_trip_spread).

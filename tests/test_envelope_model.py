@@ -174,8 +174,11 @@ def test_detector_fit_rejects_bad_input():
         law.fit_detector(rows[:5][::-1] + rows[5:], 0.9)
     with pytest.raises(MeasurementError, match="crosses zero"):
         law.fit_detector([(t, a, abs(v) + 0.01, w) for t, a, v, w in rows], 0.9)
+    # the rows either side of the first trip are 1.6 dB apart and differ by 6.7 mV
     with pytest.raises(MeasurementError, match="still moves"):
-        law.fit_detector(rows[:2] + [rows[2][:3] + (0.5e-3,)] + rows[3:], 0.9)
+        law.fit_detector(rows[:2] + [rows[2][:3] + (0.6e-3,)] + rows[3:], 0.9)
+    assert law.fit_detector(rows[:2] + [rows[2][:3] + (0.3e-3,)] + rows[3:], 0.9).k_det \
+        == pytest.approx(0.33, rel=1e-6)
     with pytest.raises(MeasurementError, match="finite"):
         law.fit_detector([row[:3] for row in rows], 0.9)
     with pytest.raises(MeasurementError, match="two targets"):

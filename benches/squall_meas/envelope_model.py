@@ -13,8 +13,7 @@ from .errors import MeasurementError
 STEPPED_CODES = (7, 11, 15)
 CODES = 16
 FIT_ITERATIONS = 200
-# about 0.1 dB at the shallowest trip slope, 3.3 mV/dB at ss_hot
-DRIFT_LIMIT_V = 0.3e-3
+DRIFT_LIMIT_DB = 0.1
 
 
 @dataclass(frozen=True)
@@ -167,14 +166,15 @@ def harmonic_ratio(fundamental, harmonics):
     return sum(value ** 2 for value in values) / first ** 2
 
 
-def fit_detector(rows, tgtref, drift_limit=DRIFT_LIMIT_V):
+def fit_detector(rows, tgtref, drift_limit_db=DRIFT_LIMIT_DB):
     """Tap ratio and offset from the trip amplitude at each target, gain from the slopes.
 
     rows are (V(TGT), output amplitude, V(DETP) - V(DETN), drift) for steps that rise in
     amplitude at each V(TGT); drift is the change of the difference over the window before
     the one measured. At each V(TGT) the trip lies where the difference crosses zero, taken
     linearly in amplitude squared; the trips then give v_trip^2 = 2 (d^2 - v_off/a) / k^2.
-    The two steps either side of each trip must have settled within drift_limit.
+    The two steps either side of each trip must have settled: their drift, taken in dB of
+    trip through the slope between them, must lie within drift_limit_db.
     """
     if len(rows) == 0:
         raise MeasurementError("no detector steps given")
@@ -193,11 +193,12 @@ def fit_detector(rows, tgtref, drift_limit=DRIFT_LIMIT_V):
             raise MeasurementError(f"the difference at V(TGT) {tgt:.4f} crosses zero "
                                    f"{len(crossings)} times upward, not once")
         k = crossings[0]
-        if max(abs(drift[k]), abs(drift[k + 1])) > drift_limit:
-            raise MeasurementError(f"the difference at V(TGT) {tgt:.4f} still moves by "
-                                   f"{max(abs(drift[k]), abs(drift[k + 1])) * 1e3:.2f} mV "
-                                   "around the trip")
         v2 = amplitude ** 2
+        slope_db = (diff[k + 1] - diff[k]) / (10 * math.log10(v2[k + 1] / v2[k]))
+        moving_db = max(abs(drift[k]), abs(drift[k + 1])) / slope_db
+        if moving_db > drift_limit_db:
+            raise MeasurementError(f"the difference at V(TGT) {tgt:.4f} still moves by "
+                                   f"{moving_db:.3f} dB of trip around the trip")
         slope = (diff[k + 1] - diff[k]) / (v2[k + 1] - v2[k])
         trip2 = v2[k] - diff[k] / slope
         groups.append(((tgt - tgtref) / 2, trip2, slope))
