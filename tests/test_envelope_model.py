@@ -87,6 +87,16 @@ def test_power_fit_recovers_known_parameters():
     assert fit.worst_db < 1e-3
 
 
+def test_power_fit_holds_the_half_drive_near_the_sweep():
+    # a gain that still rises as a bare a^2 term at the top of the sweep
+    a = np.sqrt(2 * 50 * 1e-3 * 10 ** (np.arange(-32, -1) / 10))
+    steps = {code: (a, law.output(a, GAINS[code], VSAT[code], 4e6, 400.0, SMOOTH))
+             for code in law.STEPPED_CODES}
+    fit = law.fit_power(GAINS, steps)
+    assert fit.a_half <= law.A_HALF_CAP * a.max() * (1 + 1e-9)
+    assert fit.worst_db < 0.05
+
+
 def test_power_fit_names_its_worst_misfit():
     steps = synthetic_steps()
     a, vout = steps[11]

@@ -13,6 +13,7 @@ from .errors import MeasurementError
 STEPPED_CODES = (7, 11, 15)
 CODES = 16
 FIT_ITERATIONS = 200
+A_HALF_CAP = 2.0
 DRIFT_LIMIT_DB = 0.1
 
 
@@ -100,8 +101,18 @@ def fit_power(gain_db, steps):
             raise MeasurementError(f"code {code} holds an amplitude that is not positive")
         data.append((code, a, vout))
 
+    # The expansion's half-drive is held below A_HALF_CAP times the largest input. Where the
+    # gain still rises at the top of the sweep, expansion and a_half otherwise run off together
+    # towards a bare a^2 term, whose two numbers mean nothing alone.
+    cap = A_HALF_CAP * float(max(a.max() for _, a, _ in data))
+
+    def unpack(theta):
+        expansion, smooth = math.exp(theta[0]), math.exp(theta[2])
+        a_half = cap / (1 + math.exp(-theta[1]))
+        return expansion, a_half, smooth
+
     def residual(theta):
-        expansion, a_half, smooth = np.exp(theta[:3])
+        expansion, a_half, smooth = unpack(theta)
         vsat = dict(zip(STEPPED_CODES, np.exp(theta[3:])))
         parts = [20 * np.log10(output(a, gains[code], vsat[code], expansion, a_half, smooth)
                                / vout) for code, a, vout in data]
@@ -109,11 +120,12 @@ def fit_power(gain_db, steps):
 
     # start from the largest output seen at each code and a knee in the middle of the sweep
     a_all = np.concatenate([a for _, a, _ in data])
-    start = [math.log(0.3), math.log(float(np.median(a_all))), math.log(2.0)]
+    half = float(np.median(a_all)) / cap
+    start = [math.log(0.3), math.log(half / (1 - half)), math.log(2.0)]
     start += [math.log(1.2 * float(vout.max())) for _, _, vout in data]
     theta = _levenberg_marquardt(residual, np.array(start))
     errors = residual(theta)
-    expansion, a_half, smooth = (float(value) for value in np.exp(theta[:3]))
+    expansion, a_half, smooth = unpack(theta)
     return PowerFit(gain_db=tuple(float(g) for g in gains),
                     vsat={code: float(value) for code, value in zip(STEPPED_CODES,
                                                                     np.exp(theta[3:]))},
