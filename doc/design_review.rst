@@ -10,9 +10,10 @@ who worked cases through it at the corners. M1 to M4 were found by the envelope 
 and the recorded runs of the datasheet (``make model-record``, ``make stress-record``,
 ``make abs-max``). Each fault is given with its failing case, its
 severity, the fix and what covers it. Results come from the run
-``signoff run signoff/squall.toml`` on commit c908aca, made the way ``.ci/run`` makes it, with
+``signoff run signoff/squall.toml`` on commit d131270, made the way ``.ci/run`` makes it, with
 the power cell extracted (capacitance only) and every other block as its schematic, unless a row
-names another run.
+names another run. Its transistor figures equal those of the run on commit c908aca, whose
+circuits it keeps.
 
 .. list-table::
    :header-rows: 1

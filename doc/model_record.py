@@ -142,8 +142,9 @@ def source(run):
 
 def report(data, run, state):
     lines = ["# Envelope model record", "",
-             "Written by doc/model_record.py from `make model-record` (the records bench",
-             f"model_record, `benches/model.py --record`, in {run}), run on commit {state}. Each",
+             "Written by doc/model_record.py from the records bench model_record",
+             f"(`benches/model.py --record`, which `make model-record` runs) in {run},",
+             f"run on commit {state}. Each",
              "corner fits pa_env to its own transistor runs (power cell extracted, other blocks",
              "schematic) and then runs the search on the model with sar_ctrl through d_cosim.",
              "Figures below are from the model.", "",

@@ -21,11 +21,11 @@ RFIN -> drv -> gate feed -> 16 x (seg_sw -> CS segment + cascode) -> drain feed 
 
 ## Results
 
-Every figure below is from the run `signoff run signoff/squall.toml` on commit c908aca, made the
+Every figure below is from the run `signoff run signoff/squall.toml` on commit d131270, made the
 way `.ci/run` makes it, at the corners of the specification. In that run the power cell
 (`pa_core`, and `pa_core_cs` for fmax) is its extracted layout (capacitance only) and every other
 block is its schematic. The full table, with the values of every corner, is left in
-`build/signoff/squall/spec/table.md` by each run.
+`build/signoff/squall/spec/table.md` by each run, and `doc/datasheet.md` gives every corner.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
@@ -41,20 +41,31 @@ block is its schematic. The full table, with the values of every corner, is left
 | Supply power at P1dB (pa_comp) | <= 80 mW | 62.9 mW | tt only | met |
 | Stability mu, 0.1 to 20 GHz (rf_sp) | >= 1 | 1.0014 | 1.0011 at ss_hot and ss_cold | met |
 | S11, stretch (rf_sp) | <= -10 dB | -14.1 dB | -12.6 dB at ff_hot | met |
+| Trim error over the top 6 dB, model (model) | <= 2 dB | 1.10 dB | 1.42 dB at ff_hot | met |
+| Model P1dB against the transistors' (model) | <= 0.5 dB | 0.17 dB | tt only | met |
+| Failed checks of the logic's bench around the model (logic) | 0 | 0 of 134 checks | tt only | met |
+| Unknown output bits after reset (logic) | 0 | 0 | tt only | met |
+| Detailed-route violations, stock OpenROAD flow (flow) | 0 | 0 | tt only | met |
+| Setup and hold slack, slow corner, 5 % derate (flow) | >= 0 | 9.66 and 0.43 ns | tt only | met |
+| Setup and hold slack, fast corner, 5 % derate (flow) | >= 0 | 11.12 and 0.19 ns | tt only | met |
 | CMP 1 dB above and below the trip (detcmp, own rows) | 1 and 0 | 1 and 0 | every corner | met |
 | Ripple on the enable buffers at P1dB (pa_comp, own row) | <= 0.1 mV | 0.036 mV | 0.036 mV at tt | met |
 | Settling after the worst code step (code_step, own row) | <= 90 ns | 41.5 ns | 69.3 ns at ss_hot | met |
 
-The stress peaks at 1.8 and 1.98 V are the enable buffers, which hold rail nodes by
+The model's figures are from pa_env, fitted at each corner to transistor runs of the same
+netlists. The stress peaks at 1.8 and 1.98 V are the enable buffers, which hold rail nodes by
 construction, and the figures are printed to 1 mV. Unrounded, the peak is 1.980015 V at ff_hot
-and 1.980010 V at ff_cold, which is below what the transient resolves at 2 V, and the project's
-own row on the ripple at the buffers' outputs bounds what the rounding could hide. Over the RF
-path alone (driver, switches and power cell) the peaks are 0.90 V (Vds) and 1.62 V (Vgd) at tt,
-and at most 1.15 V and 1.78 V at the ff corners, with the series switch of `seg_sw` the worst for
-Vgd. `signoff run signoff/pa_core.toml` judges the drawn power cell alone (DRC, LVS, extraction,
-the spread of its 16 segments, a planted layout fault) and gives SIGNOFF PASS. The model, logic
-and flow rows are not built yet. Everything not met or not built is listed in `signoff/pending`,
-which CI prints.
+and 1.980010 V at ff_cold, and the project's own row on the ripple at the buffers' outputs
+bounds what the rounding could hide. Over the RF path alone (driver, switches and power cell) the
+peaks are 0.90 V (Vds) and 1.62 V (Vgd) at tt, and at most 1.15 V and 1.78 V at the ff corners.
+During a search at ff the RF path keeps 94 mV of margin, but the comparator and the kit buffers
+pass 1.98 V by up to 155 mV at logic edges (`doc/records/whole_stress.md`), which is listed.
+`signoff run signoff/pa_core.toml` judges the drawn power cell alone (DRC, LVS, extraction, the
+spread of its 16 segments, a planted layout fault) and gives SIGNOFF PASS. Three more faults
+are planted in `signoff/squall.toml`: the detector's outputs exchanged (caught by detcmp), the
+detector's divider capacitor at the wrong size (caught by the model's trim error) and the
+comparator's polarity inverted in the search logic (caught by the logic's bench). Everything not
+met or not built is listed in `signoff/pending`, which CI prints.
 
 ## Tools
 

@@ -250,3 +250,20 @@ the untraced part of the note above, found after the 1.4 dB trip offset was set,
 includes it. Not mended: a trap at 4.8 GHz in the shunt arm took H2 to -22 dBc in one scratch
 run at tt but raised H3 to -21 dBc and cost 1 dB of output, so the output network needs a new
 design, after which the trip offset must be set again.
+
+## Expansion fit ran off at the fast corners
+
+At ff_hot and ff_cold the gain still rises at the top of the stepped sweep, so the fit drove the
+expansion and its half-drive up together (1.8e9 and 16 kV at ff_hot), towards a bare a^2 term
+whose two numbers mean nothing alone, and the AM-PM coefficients followed (-6e8 degrees). The fit
+now holds the half-drive below twice the largest input amplitude of the sweep, which gives
+0.50 V with an expansion of 1.79 (ff_hot) and 6.96 (ff_cold) for the same misfit.
+
+## A planted detector fault gave no figure at two corners
+
+With the detector's divider capacitor planted at the wrong size, the trip moved 5 to 7 dB, where
+the detector steps are 4 and 5 dB apart. Their drift between the last two windows reached
+0.42 mV at ss_hot, above the 0.3 mV that the settling check allowed, so the model bench failed
+there instead of printing a trim error, and signoff does not count a fault whose row errors at
+any corner. The check now takes the drift in dB of trip through the slope between the two steps
+either side of the trip (at most 0.1 dB), which is what matters for the trip.
