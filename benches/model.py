@@ -12,7 +12,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from spice_run import BenchError, environment, run_ngspice  # noqa: E402
 from squall_meas import (MeasurementError, available_dbm, average, compression_point,  # noqa: E402
-                         error_db, phasor, power_dbm, read_plot, tgt_volts, worst_error_db)
+                         error_db, phasor, power_dbm, read_plot, tgt_volts, vpeak_from_dbm,
+                         worst_error_db)
 from squall_meas import envelope_model as law  # noqa: E402
 from whole import (DRIVE_DBM, INCLUDES, K_TAP, TGTREF, TRIP_OFFSET_DB, cosim_copy,  # noqa: E402
                    emf_peak)
@@ -54,7 +55,8 @@ def alter_enables(code):
 def analog_top(title, header, netlist, source):
     lines = [title, f".include {header}", f".include {netlist}"]
     lines += [f".include {ROOT / name}" for name in INCLUDES]
-    tgt = 0.9 + 2 * K_TAP * math.sqrt(1e-3 * 10 ** (10 / 10) * LOAD_OHMS)
+    # only the detector's bias depends on V(TGT) here
+    tgt = tgt_volts(10.0, K_TAP, TGTREF)
     lines += ["", ".options klu trtol=20", "",
               "vdd vdd 0 {vdd}",
               "iref vdd iref 20u",
@@ -106,7 +108,8 @@ def step_deck(header, netlist, vdd, codes=STEP_CODES):
               "save v(src) v(rfout)"]
     for code in codes:
         lines += alter_enables(code)
-        lines += [f"tran 10p {step_stop() + 1e-9:.6e} 0 10p", f"write step{code}.raw v(src) v(rfout)"]
+        lines += [f"tran 10p {step_stop() + 1e-9:.6e} 0 10p",
+                  f"write step{code}.raw v(src) v(rfout)"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -119,10 +122,8 @@ def det_plan(targets_dbm):
     """
     plan, t = [], 0.0
     for target in targets_dbm:
-        tgt = TGTREF + 2 * K_TAP * math.sqrt(1e-3 * 10 ** ((target + TRIP_OFFSET_DB) / 10)
-                                             * LOAD_OHMS)
-        amplitudes = [math.sqrt(2 * LOAD_OHMS * 1e-3 * 10 ** ((target + TRIP_OFFSET_DB + offset)
-                                                              / 10))
+        tgt = tgt_volts(target, K_TAP, TGTREF, offset_db=TRIP_OFFSET_DB)
+        amplitudes = [vpeak_from_dbm(target + TRIP_OFFSET_DB + offset, LOAD_OHMS)
                       for offset in DET_OFFSETS_DB]
         plan.append((t, t + DET_LEAD, tgt, amplitudes[0], False))
         t += DET_LEAD
@@ -161,7 +162,7 @@ def det_deck(header, netlist, targets_dbm):
     return "\n".join(lines)
 
 
-# ---- transistor measurements ----
+# transistor measurements
 
 def read_gains(folder):
     gains = {}
@@ -212,7 +213,7 @@ def read_det(folder, targets_dbm):
 
 
 
-# ---- the model ----
+# model runs
 
 SEARCH_CLOCK = 40e-9
 SLOT_CLOCKS = 20
@@ -354,7 +355,8 @@ def search_deck(card, vdd, a_nominal, cosim, target_list):
               "xlogic clk rst_n start manual code_in code_in code_in code_in cmp",
               "+ c3 c2 c1 c0 " + " ".join(f"en{k}" for k in range(15, -1, -1)),
               "+ cmpclk done sar_ctrl_cosim", "",
-              ".control", "set filetype=binary", "save v(out) v(done) v(tgt) v(c3) v(c2) v(c1) v(c0)",
+              ".control", "set filetype=binary",
+              "save v(out) v(done) v(tgt) v(c3) v(c2) v(c1) v(c0)",
               f"tran 100p {stop:.6e} 0 1n", "write search.raw",
               ".endc", ".end", ""]
     return "\n".join(lines)
