@@ -258,6 +258,9 @@ spread of the 16 segments' drain currents (0.15 %, at most 2 %).
 
 ## Curves
 
+The three curves below are drawn by `make plots` from the tt runs of the sign-off run named at the
+top (power cell extracted, other blocks schematic).
+
 ![Output power and gain against input power at tt](pout_pin.png)
 
 ![S21 and S11 at tt](sparams.png)
