@@ -227,5 +227,6 @@ circuits it keeps.
        trip offset is set again.
      - Detector and comparator alone at the whole circuit's V(TGT) with the measured harmonics
        (doc/failures.md). model bench: err_max_db 0.95 to 1.42 dB, and at the whole bench's
-       targets the model ends on the same code as the transistors at tt and ff_cold. Listed
+       targets the model ends on the same code as the transistors at four corners, and one code
+       higher at tt, where the target lies within 0.13 dB of the model's step. Listed
        (output_harmonics, detector_trip_spread).

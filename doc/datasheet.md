@@ -129,7 +129,9 @@ The model carries the search over every target in the top 6 dB (model bench: a t
 1.10 dB at tt and 0.95 dB at ss_hot. Over a target every 0.02 dB (`doc/records/model.md`, the
 records bench model_record on commit d131270) the output lies between 1.0 dB below and 1.48 dB
 above the target at every corner, with the worst at ff_hot. At the whole bench's own targets the
-model ends on the same code as the transistors at tt and ff_cold.
+model ends on the same code as the transistors at ss_hot, ss_cold, ff_hot and ff_cold. At tt the
+target lies 0.03 to 0.13 dB above the model's step from code 9 to code 10, and the model ends
+on code 10 where the transistors end on code 9.
 
 ![Trim error across targets, from the model](trim_error.png)
 
