@@ -38,7 +38,7 @@ HARMONIC_POINTS = 12
 DET_TARGETS_BELOW_TOP_DB = (7.0, 3.5, 0.0)
 DET_OFFSETS_DB = (-3.0, -1.5, 0.0, 1.5, 4.0, 9.0)
 # the load node and the second filter section load each other, so the detector's slow pole is
-# about 10 ns at tt and 13 ns at ss_cold, not the 3 ns of each section alone
+# about 10 ns at tt and 12 ns at ss_cold, not the 3 ns of each section alone
 DET_STEP = 70e-9
 DET_LEAD = 150e-9
 DET_WINDOW = 24 * PERIOD

@@ -93,7 +93,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 -100 0 0 {name=CFN model=cap_mim_m3_1 W=2
 C {devices/lab_pin.sym} 2900 -130 0 0 {name=l45 sig_type=std_logic lab=DETN}
 C {devices/lab_pin.sym} 2900 -70 0 0 {name=l46 sig_type=std_logic lab=VSS}
 T {second section, about 3 ns with RFN and large against the comparator's kickback} 2940 -120 0 0 0.2 0.2 {}
-T {the sections load each other, so the slow pole is about 10 ns at tt and 13 ns at ss_cold} 2940 -90 0 0 0.2 0.2 {}
+T {the sections load each other, so the slow pole is about 10 ns at tt and 12 ns at ss_cold} 2940 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 100 0 0 {name=CFP model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2900 70 0 0 {name=l47 sig_type=std_logic lab=DETP}
 C {devices/lab_pin.sym} 2900 130 0 0 {name=l48 sig_type=std_logic lab=VSS}

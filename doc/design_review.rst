@@ -209,7 +209,7 @@ circuits it keeps.
    * - M3
      - low
      - The model bench's first detector runs read V(DETP) - V(DETN) 30 ns after each step, while
-       the detector's slow pole is about 10 ns (13 ns at ss_cold) because its two filter
+       the detector's slow pole is about 10 ns (12 ns at ss_cold) because its two filter
        sections load each other. The reading moved by up to 5 mV between windows near the trip.
      - 70 ns steps, an unread lead step at each target, and a settling check around each trip.
        The search strobes 100 ns after each code, so it reads a settled detector.

@@ -53,7 +53,7 @@ TGT and at TGTREF sees no RF. Each pair's current flows into a 4.3 kohm poly loa
 two-section RC filter. DETP is the replica's output and DETN the detector's, so
 V(DETP) - V(DETN) rises with power and crosses zero where the tap's RF rms voltage is half of
 V(TGT) - V(TGTREF). The two sections load each other, so the filter's slow pole is about 10 ns
-at tt and 13 ns at ss_cold. A StrongARM comparator with an SR latch decides at each strobe.
+at tt and 12 ns at ss_cold. A StrongARM comparator with an SR latch decides at each strobe.
 
 ## Operation
 

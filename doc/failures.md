@@ -219,10 +219,11 @@ V(DETN) over the last 10 ns. Near the trip the difference still moved by 1 to 5 
 window to the next at tt and by up to 4 mV at ss_cold, 0.2 to 0.5 dB of trip, and at ss_cold the
 first step after each jump of V(TGT) read 20 mV wrong. Each filter section is about 3 ns alone,
 but the load node and the second section load each other, so the slow pole is about 10 ns at tt
-and 13 ns at ss_cold. The bench now holds each amplitude for 70 ns, leads each target with an
-unread 150 ns step, and fails when the two steps either side of a trip move by more than 0.3 mV
-between their last two windows. The search strobes 100 ns after each code, so the search itself
-reads a settled detector.
+and 12 ns at ss_cold (a step of the detector's input, read 25, 55 and 105 ns after it). The bench
+now holds each amplitude for 70 ns, leads each target with an unread 150 ns step, and fails when
+the two steps either side of a trip still move between their last two windows by more than 0.1 dB
+of trip (the note on the planted detector fault below says why the check is in dB). The search
+strobes 100 ns after each code, so the search itself reads a settled detector.
 
 ## Envelope model without class-AB expansion
 
