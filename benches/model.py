@@ -31,6 +31,8 @@ SETTLE_CYCLES = 4
 STEP_START = 10e-9
 STEP_CODES = (15, 11, 7)
 HARMONIC_ORDERS = (2, 3)
+# a fit that misses the transistors by more than this is not a model of them
+FIT_LIMIT_DB = 1.0
 HARMONIC_POINTS = 12
 
 # detector runs: three targets over the corner's own top 6 dB and a little below, amplitudes
@@ -452,6 +454,9 @@ def main():
         amplitudes = {code: (amplitude_of(pin), vout)
                       for code, (pin, vout, _, _) in measured.items()}
         fit = law.fit_power(gain_db, amplitudes)
+        if fit.worst_db > FIT_LIMIT_DB:
+            raise MeasurementError(f"the amplitude law misses the stepped runs by "
+                                   f"{fit.worst_db:.2f} dB")
         phase = law.fit_phase(fit, {code: (amplitude_of(pin), np.degrees(ph))
                                     for code, (pin, _, ph, _) in measured.items()})
         # the harmonics at the nominal drive, where every search runs

@@ -97,6 +97,15 @@ def test_power_fit_holds_the_half_drive_near_the_sweep():
     assert fit.worst_db < 0.05
 
 
+def test_power_fit_survives_data_far_from_its_start():
+    a = np.sqrt(2 * 50 * 1e-3 * 10 ** (np.arange(-32, -1) / 10))
+    steps = {code: (a, law.output(a, GAINS[code] - 12, VSAT[code] * 3, 40.0, 1e-3, 0.6))
+             for code in law.STEPPED_CODES}
+    fit = law.fit_power(GAINS, steps)
+    assert np.isfinite(fit.worst_db)
+    assert 0 < fit.a_half <= law.A_HALF_CAP * a.max()
+
+
 def test_power_fit_names_its_worst_misfit():
     steps = synthetic_steps()
     a, vout = steps[11]

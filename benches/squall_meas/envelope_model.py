@@ -14,6 +14,7 @@ STEPPED_CODES = (7, 11, 15)
 CODES = 16
 FIT_ITERATIONS = 200
 A_HALF_CAP = 2.0
+LIMIT = 30.0
 DRIFT_LIMIT_DB = 0.1
 
 
@@ -106,16 +107,18 @@ def fit_power(gain_db, steps):
     # towards a bare a^2 term, whose two numbers mean nothing alone.
     cap = A_HALF_CAP * float(max(a.max() for _, a, _ in data))
 
+    # the trial steps of the fit can be large, so the exponents are clipped
     def unpack(theta):
-        expansion, smooth = math.exp(theta[0]), math.exp(theta[2])
-        a_half = cap / (1 + math.exp(-theta[1]))
-        return expansion, a_half, smooth
+        expansion, logistic, smooth = np.exp(np.clip(theta[:3] * [1, -1, 1], -LIMIT, LIMIT))
+        return float(expansion), cap / (1 + float(logistic)), float(smooth)
 
     def residual(theta):
         expansion, a_half, smooth = unpack(theta)
-        vsat = dict(zip(STEPPED_CODES, np.exp(theta[3:])))
-        parts = [20 * np.log10(output(a, gains[code], vsat[code], expansion, a_half, smooth)
-                               / vout) for code, a, vout in data]
+        vsat = dict(zip(STEPPED_CODES, np.exp(np.clip(theta[3:], -LIMIT, LIMIT))))
+        # a trial that overflows gives a non-finite cost, which the fit rejects
+        with np.errstate(over="ignore", divide="ignore", invalid="ignore"):
+            parts = [20 * np.log10(output(a, gains[code], vsat[code], expansion, a_half, smooth)
+                                   / vout) for code, a, vout in data]
         return np.concatenate(parts)
 
     # start from the largest output seen at each code and a knee in the middle of the sweep
@@ -127,8 +130,8 @@ def fit_power(gain_db, steps):
     errors = residual(theta)
     expansion, a_half, smooth = unpack(theta)
     return PowerFit(gain_db=tuple(float(g) for g in gains),
-                    vsat={code: float(value) for code, value in zip(STEPPED_CODES,
-                                                                    np.exp(theta[3:]))},
+                    vsat={code: float(value) for code, value in
+                          zip(STEPPED_CODES, np.exp(np.clip(theta[3:], -LIMIT, LIMIT)))},
                     expansion=expansion, a_half=a_half, smooth=smooth,
                     rms_db=float(np.sqrt(np.mean(errors ** 2))),
                     worst_db=float(np.max(np.abs(errors))))

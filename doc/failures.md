@@ -268,3 +268,12 @@ the detector steps are 4 and 5 dB apart. Their drift between the last two window
 there instead of printing a trim error, and signoff does not count a fault whose row errors at
 any corner. The check now takes the drift in dB of trip through the slope between the two steps
 either side of the trip (at most 0.1 dB), which is what matters for the trip.
+
+## Model fit overflowed at ff_hot in a clean-clone CI run
+
+In the clean-clone CI run of commit ba90f20 the model bench stopped at ff_hot with an overflow in
+the fit: its stepped runs differed from the earlier run's by 2e-11 V, and the fit took another
+path, on which a trial step pushed the half-drive's logistic exponent past the range of a double.
+The fit now clips its exponents, lets a trial that overflows give a non-finite cost (which it
+rejects), and the bench fails when the amplitude law misses the stepped runs by more than 1 dB.
+The same data now give the same parameters as the earlier run.
