@@ -117,8 +117,13 @@ from the tt runs of the latest `signoff run`; `PLOTS_RUN` points it at another r
 
 ## Speed
 
-Measured on this project's 8-core machine: `.ci/run` on a clean clone of commit a0e65f4, with an
-empty HOME, took 13.8 minutes of wall time and 91 CPU-minutes. The `whole` bench takes about
+Measured on this project's 8-core machine: `.ci/run` on a clean clone of commit 7ee2f0c, with an
+empty HOME, took 17.9 minutes of wall time and 101 CPU-minutes and gave SIGNOFF PASS for both
+configurations. Its figures equal those above but for the whole bench's trim errors, which
+moved by at most 0.002 dB (0.015 dB at tt, 1.089 dB at ff_cold). The model bench takes about
+2.3 CPU-minutes a corner (`signoff sim signoff/squall.toml model --corner tt`: 95 s for the
+stepped runs, 35 s for the detector, a few seconds for the AC run and the model itself), and the
+flow bench about 1.5 CPU-minutes. The `whole` bench takes about
 6 CPU-minutes at tt (5 min 57 s of user time for
 `signoff sim signoff/squall.toml whole --corner tt --samples 0`), above its aim of 3, because the
 search now lasts 16 clocks and the power cell is extracted. Once some segments are off under full
