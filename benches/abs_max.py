@@ -47,13 +47,7 @@ def step_windows():
 
 
 def envelope():
-    """(time, emf peak) corners of the staircase, in stepped_input's form."""
-    length = CYCLES / plan.F0
-    points = [(0.0, 0.0)]
-    for (start, _), dbm in zip(step_windows(), levels()):
-        emf = plan.emf_peak(dbm)
-        points += [(start, emf), (start + length - plan.EDGE, emf)]
-    return points
+    return plan.envelope(levels(), CYCLES, START)
 
 
 def write_input(path):

@@ -15,8 +15,8 @@ from squall_meas import (MeasurementError, available_dbm, average, compression_p
                          error_db, phasor, power_dbm, read_plot, tgt_volts, vpeak_from_dbm,
                          worst_error_db)
 from squall_meas import envelope_model as law  # noqa: E402
-from whole import (DRIVE_DBM, INCLUDES, K_TAP, TGTREF, TRIP_OFFSET_DB, cosim_copy,  # noqa: E402
-                   emf_peak)
+import stepped_input  # noqa: E402
+from whole import DRIVE_DBM, INCLUDES, K_TAP, TGTREF, TRIP_OFFSET_DB, cosim_copy  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 F0 = 2.4e9
@@ -90,11 +90,7 @@ def step_levels():
 
 
 def step_envelope():
-    points = [(0.0, 0.0)]
-    for k, dbm in enumerate(step_levels()):
-        t = STEP_START + k * STEP_CYCLES * PERIOD
-        points += [(t, emf_peak(dbm)), (t + STEP_CYCLES * PERIOD - 1e-12, emf_peak(dbm))]
-    return points
+    return stepped_input.envelope(step_levels(), STEP_CYCLES, STEP_START)
 
 
 def step_stop():

@@ -22,13 +22,16 @@ def levels():
     return [FIRST_DBM + k for k in range(STEPS)]
 
 
-def envelope():
-    """(time, emf peak) corners of a staircase of available power from a 50 ohm source."""
-    step = CYCLES / F0
+def envelope(steps_dbm=None, cycles=CYCLES, start=START):
+    """(time, emf peak) corners of a staircase of available power from a 50 ohm source.
+
+    steps_dbm defaults to pa_comp's own levels.
+    """
+    step = cycles / F0
     points = [(0.0, 0.0)]
-    for k, dbm in enumerate(levels()):
+    for k, dbm in enumerate(levels() if steps_dbm is None else steps_dbm):
         emf = emf_peak(dbm)
-        t = START + k * step
+        t = start + k * step
         points += [(t, emf), (t + step - EDGE, emf)]
     return points
 
