@@ -9,3 +9,5 @@ from .twoport import (Extrapolation, fmax_extrapolated, mason_u, mu, mu_min, s_f
 from .trim import error_db, largest_step_db, target_dbm, tgt_volts, worst_error_db
 from .settling import Settling, envelope, hold_drift_db, level_db, settling
 from .testbench import Summary, summary, unknown_after_reset
+from .current_density import CUT_LIMITS, WIRE_LIMITS, Conductor, ratio, ratios, rms, worst
+from .spread import spread_pct
