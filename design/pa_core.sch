@@ -36,225 +36,241 @@ C {devices/iopin.sym} -300 840 0 0 {name=p29 lab=D13}
 C {devices/iopin.sym} -300 870 0 0 {name=p30 lab=D14}
 C {devices/iopin.sym} -300 900 0 0 {name=p31 lab=D15}
 C {devices/iopin.sym} -300 930 0 0 {name=p32 lab=D16}
-C {devices/ipin.sym} -300 960 0 0 {name=p33 lab=VCAS}
-C {devices/iopin.sym} -300 990 0 0 {name=p34 lab=VSS}
+C {devices/iopin.sym} -300 960 0 0 {name=p33 lab=S1}
+C {devices/iopin.sym} -300 990 0 0 {name=p34 lab=S2}
+C {devices/iopin.sym} -300 1020 0 0 {name=p35 lab=S3}
+C {devices/iopin.sym} -300 1050 0 0 {name=p36 lab=S4}
+C {devices/iopin.sym} -300 1080 0 0 {name=p37 lab=S5}
+C {devices/iopin.sym} -300 1110 0 0 {name=p38 lab=S6}
+C {devices/iopin.sym} -300 1140 0 0 {name=p39 lab=S7}
+C {devices/iopin.sym} -300 1170 0 0 {name=p40 lab=S8}
+C {devices/iopin.sym} -300 1200 0 0 {name=p41 lab=S9}
+C {devices/iopin.sym} -300 1230 0 0 {name=p42 lab=S10}
+C {devices/iopin.sym} -300 1260 0 0 {name=p43 lab=S11}
+C {devices/iopin.sym} -300 1290 0 0 {name=p44 lab=S12}
+C {devices/iopin.sym} -300 1320 0 0 {name=p45 lab=S13}
+C {devices/iopin.sym} -300 1350 0 0 {name=p46 lab=S14}
+C {devices/iopin.sym} -300 1380 0 0 {name=p47 lab=S15}
+C {devices/iopin.sym} -300 1410 0 0 {name=p48 lab=S16}
+C {devices/ipin.sym} -300 1440 0 0 {name=p49 lab=VCAS}
+C {devices/iopin.sym} -300 1470 0 0 {name=p50 lab=VSUB}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MN1 W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 -30 0 1 {name=l1 sig_type=std_logic lab=M1}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=G1}
-C {devices/lab_pin.sym} 220 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 30 0 1 {name=l3 sig_type=std_logic lab=S1}
+C {devices/lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=VSUB}
 T {common-source device, 40 um carries 3 mA peak per segment near saturation; 4 um fingers keep the feed small against the finger resistance} 260 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 0 0 0 {name=MC1 W=128 L=0.5 nf=32 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 640 -30 0 1 {name=l5 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 600 0 0 0 {name=l6 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 640 30 0 1 {name=l7 sig_type=std_logic lab=M1}
-C {devices/lab_pin.sym} 640 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 640 0 0 1 {name=l8 sig_type=std_logic lab=VSUB}
 T {cascode, 3.2x wider to keep the thin drain above 0.3 V at peak current} 680 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 0 0 0 {name=MN2 W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1480 -30 0 1 {name=l11 sig_type=std_logic lab=M2}
 C {devices/lab_pin.sym} 1440 0 0 0 {name=l12 sig_type=std_logic lab=G2}
-C {devices/lab_pin.sym} 1480 30 0 1 {name=l13 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1480 0 0 1 {name=l14 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1480 30 0 1 {name=l13 sig_type=std_logic lab=S2}
+C {devices/lab_pin.sym} 1480 0 0 1 {name=l14 sig_type=std_logic lab=VSUB}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1880 0 0 0 {name=MC2 W=128 L=0.5 nf=32 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1900 -30 0 1 {name=l15 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 1860 0 0 0 {name=l16 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 1900 30 0 1 {name=l17 sig_type=std_logic lab=M2}
-C {devices/lab_pin.sym} 1900 0 0 1 {name=l18 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1900 0 0 1 {name=l18 sig_type=std_logic lab=VSUB}
 C {sky130_fd_pr/nfet_01v8.sym} 200 220 0 0 {name=MN3 W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 190 0 1 {name=l21 sig_type=std_logic lab=M3}
 C {devices/lab_pin.sym} 180 220 0 0 {name=l22 sig_type=std_logic lab=G3}
-C {devices/lab_pin.sym} 220 250 0 1 {name=l23 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 220 220 0 1 {name=l24 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 250 0 1 {name=l23 sig_type=std_logic lab=S3}
+C {devices/lab_pin.sym} 220 220 0 1 {name=l24 sig_type=std_logic lab=VSUB}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 220 0 0 {name=MC3 W=128 L=0.5 nf=32 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 640 190 0 1 {name=l25 sig_type=std_logic lab=D3}
 C {devices/lab_pin.sym} 600 220 0 0 {name=l26 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 640 250 0 1 {name=l27 sig_type=std_logic lab=M3}
-C {devices/lab_pin.sym} 640 220 0 1 {name=l28 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 640 220 0 1 {name=l28 sig_type=std_logic lab=VSUB}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 220 0 0 {name=MN4 W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1480 190 0 1 {name=l31 sig_type=std_logic lab=M4}
 C {devices/lab_pin.sym} 1440 220 0 0 {name=l32 sig_type=std_logic lab=G4}
-C {devices/lab_pin.sym} 1480 250 0 1 {name=l33 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1480 220 0 1 {name=l34 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1480 250 0 1 {name=l33 sig_type=std_logic lab=S4}
+C {devices/lab_pin.sym} 1480 220 0 1 {name=l34 sig_type=std_logic lab=VSUB}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1880 220 0 0 {name=MC4 W=128 L=0.5 nf=32 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1900 190 0 1 {name=l35 sig_type=std_logic lab=D4}
 C {devices/lab_pin.sym} 1860 220 0 0 {name=l36 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 1900 250 0 1 {name=l37 sig_type=std_logic lab=M4}
-C {devices/lab_pin.sym} 1900 220 0 1 {name=l38 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1900 220 0 1 {name=l38 sig_type=std_logic lab=VSUB}
 C {sky130_fd_pr/nfet_01v8.sym} 200 440 0 0 {name=MN5 W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 410 0 1 {name=l41 sig_type=std_logic lab=M5}
 C {devices/lab_pin.sym} 180 440 0 0 {name=l42 sig_type=std_logic lab=G5}
-C {devices/lab_pin.sym} 220 470 0 1 {name=l43 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 220 440 0 1 {name=l44 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 470 0 1 {name=l43 sig_type=std_logic lab=S5}
+C {devices/lab_pin.sym} 220 440 0 1 {name=l44 sig_type=std_logic lab=VSUB}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 440 0 0 {name=MC5 W=128 L=0.5 nf=32 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 640 410 0 1 {name=l45 sig_type=std_logic lab=D5}
 C {devices/lab_pin.sym} 600 440 0 0 {name=l46 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 640 470 0 1 {name=l47 sig_type=std_logic lab=M5}
-C {devices/lab_pin.sym} 640 440 0 1 {name=l48 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 640 440 0 1 {name=l48 sig_type=std_logic lab=VSUB}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 440 0 0 {name=MN6 W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1480 410 0 1 {name=l51 sig_type=std_logic lab=M6}
 C {devices/lab_pin.sym} 1440 440 0 0 {name=l52 sig_type=std_logic lab=G6}
-C {devices/lab_pin.sym} 1480 470 0 1 {name=l53 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1480 440 0 1 {name=l54 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1480 470 0 1 {name=l53 sig_type=std_logic lab=S6}
+C {devices/lab_pin.sym} 1480 440 0 1 {name=l54 sig_type=std_logic lab=VSUB}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1880 440 0 0 {name=MC6 W=128 L=0.5 nf=32 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1900 410 0 1 {name=l55 sig_type=std_logic lab=D6}
 C {devices/lab_pin.sym} 1860 440 0 0 {name=l56 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 1900 470 0 1 {name=l57 sig_type=std_logic lab=M6}
-C {devices/lab_pin.sym} 1900 440 0 1 {name=l58 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1900 440 0 1 {name=l58 sig_type=std_logic lab=VSUB}
 C {sky130_fd_pr/nfet_01v8.sym} 200 660 0 0 {name=MN7 W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 630 0 1 {name=l61 sig_type=std_logic lab=M7}
 C {devices/lab_pin.sym} 180 660 0 0 {name=l62 sig_type=std_logic lab=G7}
-C {devices/lab_pin.sym} 220 690 0 1 {name=l63 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 220 660 0 1 {name=l64 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 690 0 1 {name=l63 sig_type=std_logic lab=S7}
+C {devices/lab_pin.sym} 220 660 0 1 {name=l64 sig_type=std_logic lab=VSUB}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 660 0 0 {name=MC7 W=128 L=0.5 nf=32 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 640 630 0 1 {name=l65 sig_type=std_logic lab=D7}
 C {devices/lab_pin.sym} 600 660 0 0 {name=l66 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 640 690 0 1 {name=l67 sig_type=std_logic lab=M7}
-C {devices/lab_pin.sym} 640 660 0 1 {name=l68 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 640 660 0 1 {name=l68 sig_type=std_logic lab=VSUB}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 660 0 0 {name=MN8 W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1480 630 0 1 {name=l71 sig_type=std_logic lab=M8}
 C {devices/lab_pin.sym} 1440 660 0 0 {name=l72 sig_type=std_logic lab=G8}
-C {devices/lab_pin.sym} 1480 690 0 1 {name=l73 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1480 660 0 1 {name=l74 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1480 690 0 1 {name=l73 sig_type=std_logic lab=S8}
+C {devices/lab_pin.sym} 1480 660 0 1 {name=l74 sig_type=std_logic lab=VSUB}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1880 660 0 0 {name=MC8 W=128 L=0.5 nf=32 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1900 630 0 1 {name=l75 sig_type=std_logic lab=D8}
 C {devices/lab_pin.sym} 1860 660 0 0 {name=l76 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 1900 690 0 1 {name=l77 sig_type=std_logic lab=M8}
-C {devices/lab_pin.sym} 1900 660 0 1 {name=l78 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1900 660 0 1 {name=l78 sig_type=std_logic lab=VSUB}
 C {sky130_fd_pr/nfet_01v8.sym} 200 880 0 0 {name=MN9 W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 850 0 1 {name=l81 sig_type=std_logic lab=M9}
 C {devices/lab_pin.sym} 180 880 0 0 {name=l82 sig_type=std_logic lab=G9}
-C {devices/lab_pin.sym} 220 910 0 1 {name=l83 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 220 880 0 1 {name=l84 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 910 0 1 {name=l83 sig_type=std_logic lab=S9}
+C {devices/lab_pin.sym} 220 880 0 1 {name=l84 sig_type=std_logic lab=VSUB}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 880 0 0 {name=MC9 W=128 L=0.5 nf=32 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 640 850 0 1 {name=l85 sig_type=std_logic lab=D9}
 C {devices/lab_pin.sym} 600 880 0 0 {name=l86 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 640 910 0 1 {name=l87 sig_type=std_logic lab=M9}
-C {devices/lab_pin.sym} 640 880 0 1 {name=l88 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 640 880 0 1 {name=l88 sig_type=std_logic lab=VSUB}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 880 0 0 {name=MN10 W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1480 850 0 1 {name=l91 sig_type=std_logic lab=M10}
 C {devices/lab_pin.sym} 1440 880 0 0 {name=l92 sig_type=std_logic lab=G10}
-C {devices/lab_pin.sym} 1480 910 0 1 {name=l93 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1480 880 0 1 {name=l94 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1480 910 0 1 {name=l93 sig_type=std_logic lab=S10}
+C {devices/lab_pin.sym} 1480 880 0 1 {name=l94 sig_type=std_logic lab=VSUB}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1880 880 0 0 {name=MC10 W=128 L=0.5 nf=32 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1900 850 0 1 {name=l95 sig_type=std_logic lab=D10}
 C {devices/lab_pin.sym} 1860 880 0 0 {name=l96 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 1900 910 0 1 {name=l97 sig_type=std_logic lab=M10}
-C {devices/lab_pin.sym} 1900 880 0 1 {name=l98 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1900 880 0 1 {name=l98 sig_type=std_logic lab=VSUB}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1100 0 0 {name=MN11 W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 1070 0 1 {name=l101 sig_type=std_logic lab=M11}
 C {devices/lab_pin.sym} 180 1100 0 0 {name=l102 sig_type=std_logic lab=G11}
-C {devices/lab_pin.sym} 220 1130 0 1 {name=l103 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 220 1100 0 1 {name=l104 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 1130 0 1 {name=l103 sig_type=std_logic lab=S11}
+C {devices/lab_pin.sym} 220 1100 0 1 {name=l104 sig_type=std_logic lab=VSUB}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 1100 0 0 {name=MC11 W=128 L=0.5 nf=32 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 640 1070 0 1 {name=l105 sig_type=std_logic lab=D11}
 C {devices/lab_pin.sym} 600 1100 0 0 {name=l106 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 640 1130 0 1 {name=l107 sig_type=std_logic lab=M11}
-C {devices/lab_pin.sym} 640 1100 0 1 {name=l108 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 640 1100 0 1 {name=l108 sig_type=std_logic lab=VSUB}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 1100 0 0 {name=MN12 W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1480 1070 0 1 {name=l111 sig_type=std_logic lab=M12}
 C {devices/lab_pin.sym} 1440 1100 0 0 {name=l112 sig_type=std_logic lab=G12}
-C {devices/lab_pin.sym} 1480 1130 0 1 {name=l113 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1480 1100 0 1 {name=l114 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1480 1130 0 1 {name=l113 sig_type=std_logic lab=S12}
+C {devices/lab_pin.sym} 1480 1100 0 1 {name=l114 sig_type=std_logic lab=VSUB}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1880 1100 0 0 {name=MC12 W=128 L=0.5 nf=32 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1900 1070 0 1 {name=l115 sig_type=std_logic lab=D12}
 C {devices/lab_pin.sym} 1860 1100 0 0 {name=l116 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 1900 1130 0 1 {name=l117 sig_type=std_logic lab=M12}
-C {devices/lab_pin.sym} 1900 1100 0 1 {name=l118 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1900 1100 0 1 {name=l118 sig_type=std_logic lab=VSUB}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1320 0 0 {name=MN13 W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 1290 0 1 {name=l121 sig_type=std_logic lab=M13}
 C {devices/lab_pin.sym} 180 1320 0 0 {name=l122 sig_type=std_logic lab=G13}
-C {devices/lab_pin.sym} 220 1350 0 1 {name=l123 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 220 1320 0 1 {name=l124 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 1350 0 1 {name=l123 sig_type=std_logic lab=S13}
+C {devices/lab_pin.sym} 220 1320 0 1 {name=l124 sig_type=std_logic lab=VSUB}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 1320 0 0 {name=MC13 W=128 L=0.5 nf=32 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 640 1290 0 1 {name=l125 sig_type=std_logic lab=D13}
 C {devices/lab_pin.sym} 600 1320 0 0 {name=l126 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 640 1350 0 1 {name=l127 sig_type=std_logic lab=M13}
-C {devices/lab_pin.sym} 640 1320 0 1 {name=l128 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 640 1320 0 1 {name=l128 sig_type=std_logic lab=VSUB}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 1320 0 0 {name=MN14 W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1480 1290 0 1 {name=l131 sig_type=std_logic lab=M14}
 C {devices/lab_pin.sym} 1440 1320 0 0 {name=l132 sig_type=std_logic lab=G14}
-C {devices/lab_pin.sym} 1480 1350 0 1 {name=l133 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1480 1320 0 1 {name=l134 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1480 1350 0 1 {name=l133 sig_type=std_logic lab=S14}
+C {devices/lab_pin.sym} 1480 1320 0 1 {name=l134 sig_type=std_logic lab=VSUB}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1880 1320 0 0 {name=MC14 W=128 L=0.5 nf=32 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1900 1290 0 1 {name=l135 sig_type=std_logic lab=D14}
 C {devices/lab_pin.sym} 1860 1320 0 0 {name=l136 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 1900 1350 0 1 {name=l137 sig_type=std_logic lab=M14}
-C {devices/lab_pin.sym} 1900 1320 0 1 {name=l138 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1900 1320 0 1 {name=l138 sig_type=std_logic lab=VSUB}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1540 0 0 {name=MN15 W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 1510 0 1 {name=l141 sig_type=std_logic lab=M15}
 C {devices/lab_pin.sym} 180 1540 0 0 {name=l142 sig_type=std_logic lab=G15}
-C {devices/lab_pin.sym} 220 1570 0 1 {name=l143 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 220 1540 0 1 {name=l144 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 1570 0 1 {name=l143 sig_type=std_logic lab=S15}
+C {devices/lab_pin.sym} 220 1540 0 1 {name=l144 sig_type=std_logic lab=VSUB}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 1540 0 0 {name=MC15 W=128 L=0.5 nf=32 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 640 1510 0 1 {name=l145 sig_type=std_logic lab=D15}
 C {devices/lab_pin.sym} 600 1540 0 0 {name=l146 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 640 1570 0 1 {name=l147 sig_type=std_logic lab=M15}
-C {devices/lab_pin.sym} 640 1540 0 1 {name=l148 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 640 1540 0 1 {name=l148 sig_type=std_logic lab=VSUB}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 1540 0 0 {name=MN16 W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1480 1510 0 1 {name=l151 sig_type=std_logic lab=M16}
 C {devices/lab_pin.sym} 1440 1540 0 0 {name=l152 sig_type=std_logic lab=G16}
-C {devices/lab_pin.sym} 1480 1570 0 1 {name=l153 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1480 1540 0 1 {name=l154 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1480 1570 0 1 {name=l153 sig_type=std_logic lab=S16}
+C {devices/lab_pin.sym} 1480 1540 0 1 {name=l154 sig_type=std_logic lab=VSUB}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1880 1540 0 0 {name=MC16 W=128 L=0.5 nf=32 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1900 1510 0 1 {name=l155 sig_type=std_logic lab=D16}
 C {devices/lab_pin.sym} 1860 1540 0 0 {name=l156 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 1900 1570 0 1 {name=l157 sig_type=std_logic lab=M16}
-C {devices/lab_pin.sym} 1900 1540 0 1 {name=l158 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1900 1540 0 1 {name=l158 sig_type=std_logic lab=VSUB}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1760 0 0 {name=MDNL W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 1730 0 1 {name=l161 sig_type=std_logic lab=XDL}
-C {devices/lab_pin.sym} 180 1760 0 0 {name=l162 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 220 1790 0 1 {name=l163 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 220 1760 0 1 {name=l164 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 180 1760 0 0 {name=l162 sig_type=std_logic lab=VSUB}
+C {devices/lab_pin.sym} 220 1790 0 1 {name=l163 sig_type=std_logic lab=VSUB}
+C {devices/lab_pin.sym} 220 1760 0 1 {name=l164 sig_type=std_logic lab=VSUB}
 T {row-end dummy, gate off} 260 1700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 1760 0 0 {name=MDCL W=128 L=0.5 nf=32 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 640 1730 0 1 {name=l165 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 600 1760 0 0 {name=l166 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 640 1730 0 1 {name=l165 sig_type=std_logic lab=VSUB}
+C {devices/lab_pin.sym} 600 1760 0 0 {name=l166 sig_type=std_logic lab=VSUB}
 C {devices/lab_pin.sym} 640 1790 0 1 {name=l167 sig_type=std_logic lab=XDL}
-C {devices/lab_pin.sym} 640 1760 0 1 {name=l168 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 640 1760 0 1 {name=l168 sig_type=std_logic lab=VSUB}
 T {row-end dummy, gate off} 680 1700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 1760 0 0 {name=MDNR W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1060 1730 0 1 {name=l169 sig_type=std_logic lab=XDR}
-C {devices/lab_pin.sym} 1020 1760 0 0 {name=l170 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1060 1790 0 1 {name=l171 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1060 1760 0 1 {name=l172 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1020 1760 0 0 {name=l170 sig_type=std_logic lab=VSUB}
+C {devices/lab_pin.sym} 1060 1790 0 1 {name=l171 sig_type=std_logic lab=VSUB}
+C {devices/lab_pin.sym} 1060 1760 0 1 {name=l172 sig_type=std_logic lab=VSUB}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1460 1760 0 0 {name=MDCR W=128 L=0.5 nf=32 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1480 1730 0 1 {name=l173 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1440 1760 0 0 {name=l174 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1480 1730 0 1 {name=l173 sig_type=std_logic lab=VSUB}
+C {devices/lab_pin.sym} 1440 1760 0 0 {name=l174 sig_type=std_logic lab=VSUB}
 C {devices/lab_pin.sym} 1480 1790 0 1 {name=l175 sig_type=std_logic lab=XDR}
-C {devices/lab_pin.sym} 1480 1760 0 1 {name=l176 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1480 1760 0 1 {name=l176 sig_type=std_logic lab=VSUB}

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -10 100 350 {}
+B 4 -100 -10 100 690 {}
 L 4 -120 10 -100 10 {}
 B 5 -122.5 7.5 -117.5 12.5 {name=G1 dir=in}
 T {G1} -95 4 0 0 0.2 0.2 {}
@@ -105,7 +105,55 @@ L 4 100 310 120 310 {}
 B 5 117.5 307.5 122.5 312.5 {name=D16 dir=inout}
 T {D16} 95 304 0 1 0.2 0.2 {}
 L 4 100 330 120 330 {}
-B 5 117.5 327.5 122.5 332.5 {name=VSS dir=inout}
-T {VSS} 95 324 0 1 0.2 0.2 {}
+B 5 117.5 327.5 122.5 332.5 {name=S1 dir=inout}
+T {S1} 95 324 0 1 0.2 0.2 {}
+L 4 100 350 120 350 {}
+B 5 117.5 347.5 122.5 352.5 {name=S2 dir=inout}
+T {S2} 95 344 0 1 0.2 0.2 {}
+L 4 100 370 120 370 {}
+B 5 117.5 367.5 122.5 372.5 {name=S3 dir=inout}
+T {S3} 95 364 0 1 0.2 0.2 {}
+L 4 100 390 120 390 {}
+B 5 117.5 387.5 122.5 392.5 {name=S4 dir=inout}
+T {S4} 95 384 0 1 0.2 0.2 {}
+L 4 100 410 120 410 {}
+B 5 117.5 407.5 122.5 412.5 {name=S5 dir=inout}
+T {S5} 95 404 0 1 0.2 0.2 {}
+L 4 100 430 120 430 {}
+B 5 117.5 427.5 122.5 432.5 {name=S6 dir=inout}
+T {S6} 95 424 0 1 0.2 0.2 {}
+L 4 100 450 120 450 {}
+B 5 117.5 447.5 122.5 452.5 {name=S7 dir=inout}
+T {S7} 95 444 0 1 0.2 0.2 {}
+L 4 100 470 120 470 {}
+B 5 117.5 467.5 122.5 472.5 {name=S8 dir=inout}
+T {S8} 95 464 0 1 0.2 0.2 {}
+L 4 100 490 120 490 {}
+B 5 117.5 487.5 122.5 492.5 {name=S9 dir=inout}
+T {S9} 95 484 0 1 0.2 0.2 {}
+L 4 100 510 120 510 {}
+B 5 117.5 507.5 122.5 512.5 {name=S10 dir=inout}
+T {S10} 95 504 0 1 0.2 0.2 {}
+L 4 100 530 120 530 {}
+B 5 117.5 527.5 122.5 532.5 {name=S11 dir=inout}
+T {S11} 95 524 0 1 0.2 0.2 {}
+L 4 100 550 120 550 {}
+B 5 117.5 547.5 122.5 552.5 {name=S12 dir=inout}
+T {S12} 95 544 0 1 0.2 0.2 {}
+L 4 100 570 120 570 {}
+B 5 117.5 567.5 122.5 572.5 {name=S13 dir=inout}
+T {S13} 95 564 0 1 0.2 0.2 {}
+L 4 100 590 120 590 {}
+B 5 117.5 587.5 122.5 592.5 {name=S14 dir=inout}
+T {S14} 95 584 0 1 0.2 0.2 {}
+L 4 100 610 120 610 {}
+B 5 117.5 607.5 122.5 612.5 {name=S15 dir=inout}
+T {S15} 95 604 0 1 0.2 0.2 {}
+L 4 100 630 120 630 {}
+B 5 117.5 627.5 122.5 632.5 {name=S16 dir=inout}
+T {S16} 95 624 0 1 0.2 0.2 {}
+L 4 100 670 120 670 {}
+B 5 117.5 667.5 122.5 672.5 {name=VSUB dir=inout}
+T {VSUB} 95 664 0 1 0.2 0.2 {}
 T {@symname} -40 -30 0 0 0.3 0.3 {}
-T {@name} -40 360 0 0 0.2 0.2 {}
+T {@name} -40 700 0 0 0.2 0.2 {}
