@@ -8,12 +8,14 @@ import merge_fingers  # noqa: E402
 
 FINGERS = """* NGSPICE file created from cell_flat.ext - technology: sky130A
 
-.subckt cell_flat G1 D1
-+ VSS
-X0 D1 G1 VSS VSS sky130_fd_pr__nfet_01v8 ad=1p pd=4u as=2p ps=6u w=4u l=0.15u
-X1 VSS G1 D1 VSS sky130_fd_pr__nfet_01v8 ad=3p pd=8u as=5p ps=10u w=4u l=0.15u
-X2 D1 G1 VSS VSS sky130_fd_pr__nfet_01v8 ad=0.5p pd=2u as=0.25p ps=1u w=2u l=0.15u
-C0 D1 VSS 1.5f
+.subckt cell_flat G1 G2 D1 D2
++ S1 S2 VSUB
+X0 D1 G1 S1 VSUB sky130_fd_pr__nfet_01v8 ad=1p pd=4u as=2p ps=6u w=4u l=0.15u
+X1 S1 G1 D1 VSUB sky130_fd_pr__nfet_01v8 ad=3p pd=8u as=5p ps=10u w=4u l=0.15u
+X2 D1 G1 S1 VSUB sky130_fd_pr__nfet_01v8 ad=0.5p pd=2u as=0.25p ps=1u w=2u l=0.15u
+X3 D2 G2 S2 VSUB sky130_fd_pr__nfet_01v8 ad=1p pd=4u as=2p ps=6u w=4u l=0.15u
+X4 D2 G2 S2 VSUB sky130_fd_pr__nfet_01v8 ad=1p pd=4u as=2p ps=6u w=4u l=0.15u
+C0 D1 S1 1.5f
 .ends
 """
 
@@ -25,9 +27,9 @@ def devices(text):
 def test_fingers_in_either_orientation_become_one_device():
     merged = merge_fingers.merge(FINGERS, "cell")
     rows = devices(merged)
-    assert len(rows) == 2
-    joined = next(row for row in rows if "nf=2" in row)
-    assert joined[1:5] == ["D1", "G1", "VSS", "VSS"]
+    assert len(rows) == 3
+    joined = next(row for row in rows if "nf=2" in row and row[2] == "G1")
+    assert joined[1:5] == ["D1", "G1", "S1", "VSUB"]
     values = dict(item.split("=") for item in joined[6:])
     # drain areas 1 and 5 (the second finger is drawn the other way round), source 2 and 3
     assert values == {"w": "8", "l": "0.15", "nf": "2", "ad": "6", "as": "5", "pd": "14",
@@ -38,8 +40,17 @@ def test_unequal_fingers_stay_apart_and_capacitors_are_kept():
     merged = merge_fingers.merge(FINGERS, "cell")
     single = next(row for row in devices(merged) if "nf=1" in row)
     assert "w=2" in single and "ad=0.5" in single
-    assert "C0 D1 VSS 1.5f" in merged
-    assert ".subckt cell G1 D1\n+ VSS" in merged
+    assert "C0 D1 S1 1.5f" in merged
+    assert ".subckt cell G1 G2 D1 D2\n+ S1 S2 VSUB" in merged
+
+
+def test_segments_with_their_own_sources_stay_apart():
+    rows = devices(merge_fingers.merge(FINGERS, "cell"))
+    second = [row for row in rows if row[2] == "G2"]
+    assert len(second) == 1
+    assert second[0][1:5] == ["D2", "G2", "S2", "VSUB"]
+    assert "nf=2" in second[0] and "w=8" in second[0]
+    assert not any(row[3] == "S2" for row in rows if row[2] == "G1")
 
 
 @pytest.mark.parametrize("text, message", [
