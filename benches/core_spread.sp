@@ -21,7 +21,7 @@ vd15 d15 0 {vdd}
 vd16 d16 0 {vdd}
 
 xcore gate gate gate gate gate gate gate gate gate gate gate gate gate gate gate gate
-+ d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 vcas 0 pa_core
++ d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vcas 0 pa_core
 
 .control
 set num_threads=1
