@@ -57,10 +57,6 @@ proc cut1 {x y} {
     via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
-proc cut2 {x y} {
-    via2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-}
-
 proc place {cell x y} {
     box values 0 0 0 0
     getcell $cell child 0 0 parent [um $x] [um $y]
@@ -113,7 +109,7 @@ proc rail {name y} {
     rect m2 0 [expr {$y - 0.2}] $width [expr {$y + 0.2}]
 }
 
-# p and n taps with their contacts, joined to a rail above them
+# p and n taps, contacted up to metal 1
 proc tap {kind x1 y1 x2 y2} {
     if {$kind eq "p"} {
         rect mvpsd $x1 $y1 $x2 $y2
@@ -153,8 +149,10 @@ set d_c1 [generate gen_c1 sky130::sky130_fd_pr__cap_mim_m3_1 c1 w $mim_width l $
 # The generator brings the bottom plate up to metal 4 in a strip beside the capm, which would
 # leave the column. The strip is erased and the plate is reached by via2 from below instead.
 load $d_c1
-set half_w [expr {$mim_width / 2.0}]
-box values [um [expr {$half_w + 0.2}]] [um -20] [um [expr {$half_w + 3.0}]] [um 20]
+select top cell
+set plate_left [magic::i2u [lindex [box values] 0]]
+set strip_left [expr {$plate_left + $mim_width + 0.4}]
+box values [um $strip_left] [um -20] [um [expr {$strip_left + 5.0}]] [um 20]
 foreach layer {m4 via3 m3} {
     erase $layer
 }
@@ -218,8 +216,8 @@ stub 6.035 5.6 $out_track
 # A reaches the MIM's bottom plate through a tab below the capm
 set tab_y 13.55
 track_cut $enb_track $tab_y
-via2 7.05 [expr {$tab_y - 0.15}] 7.35 [expr {$tab_y + 0.15}]
-rect m3 6.9 [expr {$tab_y - 0.25}] 7.4 [expr {$mim_bottom - 0.1}]
+via2 7.0 [expr {$tab_y - 0.15}] 7.3 [expr {$tab_y + 0.15}]
+rect m3 6.9 [expr {$tab_y - 0.25}] 7.35 [expr {$mim_bottom - 0.1}]
 track $enb_track $a_y [expr {$tab_y + 0.13}]
 
 # substrate tap between the resistors and the dummy
@@ -365,16 +363,16 @@ track $out_track 0.92 [expr {$pad_y + 0.18}]
 track $out_track 35.12 46.03
 
 # coupling MIM over the whole column, OUT on its top plate
-place $d_c1 [expr {$mim_left + $half_w}] [expr {($mim_top + $mim_bottom) / 2.0}]
+place $d_c1 [expr {$mim_left - 0.2 - $plate_left}] [expr {($mim_top + $mim_bottom) / 2.0}]
 
 # OUT: the top plate runs straight up on metal 4 into the pad, and metal 2 from the pad
 # serves R3 and M7
 set out_bottom [expr {$height - 1.0}]
 rect m4 5.9 [expr {$mim_top - 0.6}] [expr {$x_pad + $pad_half}] [expr {$height - 0.05}]
-rect m3 [expr {$x_pad - $pad_half}] $out_bottom 7.8 [expr {$height - 0.4}]
-via2 7.4 [expr {$out_bottom + 0.1}] 7.7 [expr {$out_bottom + 0.4}]
+rect m3 6.3 $out_bottom 7.8 [expr {$height - 0.15}]
+via2 7.45 [expr {$out_bottom + 0.1}] 7.75 [expr {$out_bottom + 0.4}]
 cut1 7.7 [expr {$out_bottom + 0.25}]
-via3 7.2 [expr {$height - 0.47}] 7.55 [expr {$height - 0.13}]
+via3 6.36 [expr {$out_bottom + 0.07}] 7.35 [expr {$height - 0.22}]
 label_port OUT m3 [expr {$x_pad - $pad_half}] $out_bottom [expr {$x_pad + $pad_half}] $height
 
 # supply and bias rails, labelled at the left edge
