@@ -9,18 +9,33 @@ if {[info exists env(LAYOUT_OUT)] && $env(LAYOUT_OUT) ne ""} {
 }
 file mkdir $out
 
+# the native dummy and its switch M8 share one finger length, and every row above them
+# rises with it
+set dummy_finger 12.75
+set lift [expr {$dummy_finger - 10}]
+
+proc up {y} {
+    global lift
+    return [expr {$y + $lift}]
+}
+
 # column outline; IN and OUT sit on the segment's gate spine
 set width $pitch
-set height 46.6
+set height [up 46.6]
 set x_pad [expr {$pitch / 2.0 + 3.4}]
 set pad_half 0.3
 
-# coupling MIM: the neighbour's plate must stay 1.34 um from this capm, so the capm keeps
-# 0.775 um from both sides; its top keeps the same distance from the OUT pad
+# coupling MIM between metal 4 and metal 5, so that its bottom plate A lies well above the
+# metal 2 rails
+# Unrelated metal 4 must keep 1.34 um from a capm2. The bottom plate therefore encloses the
+# capm2 by only 0.2 um at the sides, which keeps the neighbour's plate 1.35 um away, and the
+# capm2 ends 3 um below the top edge to leave room for OUT's metal 4 island.
 set mim_width 6.4
 set mim_length 30
 set mim_left 0.775
-set mim_top [expr {$height - 2.36}]
+set mim_enclosure 0.4
+set mim_side 0.2
+set mim_top [expr {$height - 3.0}]
 set mim_bottom [expr {$mim_top - $mim_length}]
 
 proc um {value} {
@@ -131,8 +146,8 @@ set pmos_hv sky130::sky130_fd_pr__pfet_g5v0d10v5
 set hires sky130::sky130_fd_pr__res_high_po_0p35
 set d_m5 [generate gen_m5 sky130::sky130_fd_pr__nfet_01v8 m5 w 2 l 0.15 nf 4 guard 0]
 set d_c6 [generate gen_c6 $nmos_hv c6 w 2.6 l 2.5 nf 1 guard 0 botc 0]
-set d_c2 [generate gen_c2 sky130::sky130_fd_pr__nfet_03v3_nvt c2 w 10 l 0.5 nf 4 guard 0 topc 0]
-set d_m8 [generate gen_m8 $nmos_hv m8 w 10 l 0.5 nf 2 guard 0 topc 0]
+set d_c2 [generate gen_c2 sky130::sky130_fd_pr__nfet_03v3_nvt c2 w $dummy_finger l 0.5 nf 4 guard 0 topc 0]
+set d_m8 [generate gen_m8 $nmos_hv m8 w $dummy_finger l 0.5 nf 2 guard 0 topc 0]
 set d_c5 [generate gen_c5 $pmos_hv c5 w 2.6 l 3 nf 1 guard 0 topc 0]
 set d_m9 [generate gen_m9 $pmos_hv m9 w 1 l 0.5 nf 1 guard 0 botc 0]
 set d_m1 [generate gen_m1 $pmos_hv m1 w 2 l 0.5 nf 1 guard 0 botc 0]
@@ -144,18 +159,21 @@ set d_m6 [generate gen_m6 sky130::sky130_fd_pr__nfet_01v8_lvt m6 w 2 l 0.35 nf 2
 set d_r1 [generate gen_r1 $hires r1 w 0.35 l 9.5 nx 6 snake 1 guard 0]
 set d_r2 [generate gen_r2 $hires r2 w 0.35 l 9.5 nx 2 snake 1 guard 0]
 set d_r3 [generate gen_r3 $hires r3 w 0.35 l 6 nx 2 snake 1 guard 0]
-set d_c1 [generate gen_c1 sky130::sky130_fd_pr__cap_mim_m3_1 c1 w $mim_width l $mim_length]
+set d_c1 [generate gen_c1 sky130::sky130_fd_pr__cap_mim_m3_2 c1 w $mim_width l $mim_length]
 
-# The generator brings the bottom plate up to metal 4 in a strip beside the capm, which would
-# leave the column. The strip is erased and the plate is reached by via2 from below instead.
+# The generator brings the bottom plate up to metal 5 in a strip beside the capm2, which would
+# leave the column. The strip is erased and the plate is reached by via3 from below instead.
 load $d_c1
 select top cell
 set plate_left [magic::i2u [lindex [box values] 0]]
-set strip_left [expr {$plate_left + $mim_width + 0.4}]
+set capm_left [expr {$plate_left + $mim_enclosure}]
+set strip_left [expr {$capm_left + $mim_width + $mim_side}]
 box values [um $strip_left] [um -20] [um [expr {$strip_left + 5.0}]] [um 20]
-foreach layer {m4 via3 m3} {
+foreach layer {m5 via4 m4} {
     erase $layer
 }
+box values [um $plate_left] [um -20] [um [expr {$capm_left - $mim_side}]] [um 20]
+erase m4
 
 # The thin switch's fingers alternate their gate contacts; a poly bar across the top ends
 # puts every finger on the top contacts.
@@ -213,11 +231,14 @@ rect m1 [lindex $eni_track 0] 4.2 1.2 6.2
 rect m1 6.75 4.2 [lindex $enb_track 1] 6.2
 stub 6.035 5.6 $out_track
 
-# A reaches the MIM's bottom plate through a tab below the capm
+# A reaches the MIM's bottom plate through a tab below the capm2
 set tab_y 13.55
 track_cut $enb_track $tab_y
 via2 7.0 [expr {$tab_y - 0.15}] 7.3 [expr {$tab_y + 0.15}]
-rect m3 6.9 [expr {$tab_y - 0.25}] 7.35 [expr {$mim_bottom - 0.1}]
+set tab_top [expr {$mim_bottom - 0.3}]
+rect m3 6.9 [expr {$tab_y - 0.25}] 7.35 $tab_top
+via3 6.97 [expr {$tab_top - 0.38}] 7.29 [expr {$tab_top - 0.06}]
+rect m4 6.9 [expr {$tab_top - 0.45}] 7.35 [expr {$mim_bottom - $mim_enclosure + 0.1}]
 track $enb_track $a_y [expr {$tab_y + 0.13}]
 
 # substrate tap between the resistors and the dummy
@@ -230,10 +251,10 @@ foreach x {1.6 3.0 4.4 5.8} {
 # row 2: native dummy capacitor (gates on IN) and its switch M8 (gates on ENB)
 set c2_x 2.85
 set m8_x 5.86
-set row2 20.4
+set row2 [expr {20.4 + $lift / 2.0}]
 place $d_c2 $c2_x $row2
 place $d_m8 $m8_x $row2
-set pad_y [expr {$row2 - 5.12}]
+set pad_y [expr {$row2 - $dummy_finger / 2.0 - 0.12}]
 rect m1 [expr {$c2_x - 1.415}] [expr {$pad_y - 0.115}] 4.33 [expr {$pad_y + 0.115}]
 stub 4.2 $pad_y $out_track
 rect m1 [expr {$m8_x - 0.625}] [expr {$pad_y - 0.115}] [lindex $enb_track 1] [expr {$pad_y + 0.115}]
@@ -244,92 +265,92 @@ foreach k {-2 -1 0 1 2} {
 }
 cut1 $m8_x $row2
 rect m2 [expr {$c2_x - 1.76}] [expr {$row2 - 0.18}] [expr {$m8_x + 0.18}] [expr {$row2 + 0.18}]
-rail VSS 24.8
+rail VSS [up 24.8]
 foreach x [list [expr {$m8_x - 0.79}] [expr {$m8_x + 0.79}]] {
-    cut1 $x 24.8
+    cut1 $x [up 24.8]
 }
-rect m1 5.49 25.4 5.975 25.7
-rect m1 [expr {$m8_x - 0.115}] 25.4 [expr {$m8_x + 0.115}] 25.7
+rect m1 5.49 [up 25.4] 5.975 [up 25.7]
+rect m1 [expr {$m8_x - 0.115}] [up 25.4] [expr {$m8_x + 0.115}] [up 25.7]
 
 # row 3: the pfets share one well with its tap
-set row3a 27.9
-set row3b 31.1
+set row3a [up 27.9]
+set row3b [up 31.1]
 place $d_c5 3.2 $row3a
 place $d_m9 6.0 $row3a
 place $d_m1 2.2 $row3b
 place $d_m1 4.2 $row3b
-rect nwell 1.0 25.95 6.95 32.5
-rect m1 5.49 25.4 5.72 [expr {$row3a - 0.5}]
+rect nwell 1.0 [up 25.95] 6.95 [up 32.5]
+rect m1 5.49 [up 25.4] 5.72 [expr {$row3a - 0.5}]
 rail VDD [expr {$row3a}]
 foreach x {1.555 4.845 6.395} {
     cut1 $x $row3a
 }
 stub 4.45 [expr {$row3a - 1.62}] $enb_track
 rect m1 5.77 [expr {$row3a + 0.705}] [lindex $enb_track 1] [expr {$row3a + 0.935}]
-tap n 5.3 29.9 6.5 31.9
-rail VDD 30.55
-rect m1 1.44 29.3 1.92 30.0
+tap n 5.3 [up 29.9] 6.5 [up 31.9]
+rail VDD [up 30.55]
+rect m1 1.44 [up 29.3] 1.92 [up 30.0]
 foreach x {1.805 3.805 5.9} {
-    cut1 $x 30.55
+    cut1 $x [up 30.55]
 }
-stub 4.595 31.2 $eni_track
-stub 2.595 31.75 $enb_track
-stub 2.2 32.42 $enf_track
-stub 4.2 32.42 $enb_track
+stub 4.595 [up 31.2] $eni_track
+stub 2.595 [up 31.75] $enb_track
+stub 2.2 [up 32.42] $enf_track
+stub 4.2 [up 32.42] $enb_track
 
 # substrate tap between the well and row 4
-tap p 1.2 32.7 6.6 33.2
-rail VSS 32.95
+tap p 1.2 [up 32.7] 6.6 [up 33.2]
+rail VSS [up 32.95]
 foreach x {1.6 3.0 4.4 5.8} {
-    cut1 $x 32.95
+    cut1 $x [up 32.95]
 }
 
 # row 4: ENF filter, the inverters' nfets and the gate pull-down M7
 set c4_x 1.9
 set m7_x 5.6
-place $d_c4 $c4_x 35.8
-place $d_m2 3.55 34.3
-place $d_m2 3.55 36.4
-place $d_m7 $m7_x 35.35
-rail VSS 34.45
+place $d_c4 $c4_x [up 35.8]
+place $d_m2 3.55 [up 34.3]
+place $d_m2 3.55 [up 36.4]
+place $d_m7 $m7_x [up 35.35]
+rail VSS [up 34.45]
 foreach x [list 1.255 2.545 3.945 [expr {$m7_x - 0.79}] [expr {$m7_x + 0.79}]] {
-    cut1 $x 34.45
+    cut1 $x [up 34.45]
 }
-stub 3.155 33.83 $enb_track
-rect m1 3.37 34.96 3.73 35.43
-stub 3.55 35.25 $enf_track
-stub 3.155 36.05 $eni_track
-cut1 3.945 36.6
-rect m2 3.825 34.45 4.065 36.73
-stub 3.55 37.175 $enb_track
-stub $m7_x 35.3 $out_track
-rect m1 [expr {$m7_x - 0.625}] 33.46 [lindex $enb_track 1] 33.69
-stub $c4_x 38.075 $enf_track
+stub 3.155 [up 33.83] $enb_track
+rect m1 3.37 [up 34.96] 3.73 [up 35.43]
+stub 3.55 [up 35.25] $enf_track
+stub 3.155 [up 36.05] $eni_track
+cut1 3.945 [up 36.6]
+rect m2 3.825 [up 34.45] 4.065 [up 36.73]
+stub 3.55 [up 37.175] $enb_track
+stub $m7_x [up 35.3] $out_track
+rect m1 [expr {$m7_x - 0.625}] [up 33.46] [lindex $enb_track 1] [up 33.69]
+stub $c4_x [up 38.075] $enf_track
 
 # row 5: ENF and OUT resistors, bias filter C7 and bias pass M6
-set res5_bottom 38.75
+set res5_bottom [up 38.75]
 place $d_r3 1.67 [expr {$res5_bottom + 3.0}]
 place $d_r3 3.08 [expr {$res5_bottom + 3.0}]
 foreach x {1.08 1.91 2.49 3.32} {
     head $x $res5_bottom
 }
-stub 1.255 39.05 $enf_track
-stub 2.665 39.05 $out_track
+stub 1.255 [up 39.05] $enf_track
+stub 2.665 [up 39.05] $out_track
 set c7_x 5.8
-place $d_c7 $c7_x 40.1
+place $d_c7 $c7_x [up 40.1]
 # C7's sources reach VSS through M7's
-rect m1 4.695 36.7 [expr {$c7_x - 0.78}] 37.8
-rect m1 6.275 36.7 [expr {$c7_x + 1.01}] 37.8
-rect m1 [expr {$c7_x + 0.78}] 36.7 [expr {$c7_x + 1.01}] 37.8
+rect m1 4.695 [up 36.7] [expr {$c7_x - 0.78}] [up 37.8]
+rect m1 6.275 [up 36.7] [expr {$c7_x + 1.01}] [up 37.8]
+rect m1 [expr {$c7_x + 0.78}] [up 36.7] [expr {$c7_x + 1.01}] [up 37.8]
 
 # B: R3's head, C7's gate and M6's sources
-rect m1 3.38 $res5_bottom 3.61 42.74
-rect m1 3.38 42.51 5.2 42.74
-set m6_y 44.2
+rect m1 3.38 $res5_bottom 3.61 [up 42.74]
+rect m1 3.38 [up 42.51] 5.2 [up 42.74]
+set m6_y [up 44.2]
 place $d_m6 $c7_x $m6_y
 foreach k {-1 1} {
     set x [expr {$c7_x + $k * 0.64}]
-    rect m1 [expr {$x - 0.115}] 42.51 [expr {$x + 0.115}] [expr {$m6_y - 1.0}]
+    rect m1 [expr {$x - 0.115}] [up 42.51] [expr {$x + 0.115}] [expr {$m6_y - 1.0}]
 }
 rail VBPA $m6_y
 cut1 $c7_x $m6_y
@@ -337,38 +358,43 @@ rect m1 [expr {$c7_x - 0.475}] [expr {$m6_y + 1.16}] [expr {$c7_x + 0.475}] [exp
 stub $c7_x [expr {$m6_y + 1.275}] $eni_track
 
 # EN from R4's head up to its pad
-set en_y 46.05
+set en_y [up 46.05]
 rect m1 1.97 $res5_bottom 2.2 [expr {$en_y + 0.18}]
 cut1 2.085 $en_y
 via2 1.945 [expr {$en_y - 0.14}] 2.225 [expr {$en_y + 0.14}]
-rect m3 0.9 45.6 2.4 [expr {$height - 0.15}]
-via3 1.0 45.75 1.32 46.07
-label_port EN m4 0.9 45.6 2.4 [expr {$height - 0.15}]
+rect m3 0.9 [up 45.6] 2.4 [expr {$height - 0.15}]
+via3 1.0 [up 45.75] 1.32 [up 46.07]
+label_port EN m4 0.9 [up 45.6] 2.4 [expr {$height - 0.15}]
 
 # tracks, each in the span of its net
-track $enf_track 32.24 39.23
+track $enf_track [up 32.24] [up 39.23]
 
 # VSS rails joined on the free lengths of two tracks
-track $enf_track 1.47 24.98
-foreach y {1.65 14.45 24.8} {
+track $enf_track 1.47 [up 24.98]
+foreach y [list 1.65 14.45 [up 24.8]] {
     track_cut $enf_track $y
 }
-track $out_track 24.62 34.63
-foreach y {24.8 32.95 34.45} {
+track $out_track [up 24.62] [up 34.63]
+foreach y [list [up 24.8] [up 32.95] [up 34.45]] {
     track_cut $out_track $y
 }
-track $eni_track 3.21 45.655
-track $enb_track [expr {$pad_y - 0.115}] 37.355
+track $eni_track 3.21 [up 45.655]
+track $enb_track [expr {$pad_y - 0.115}] [up 37.355]
 track $out_track 0.92 [expr {$pad_y + 0.18}]
-track $out_track 35.12 46.03
+track $out_track [up 35.12] [up 46.03]
 
 # coupling MIM over the whole column, OUT on its top plate
-place $d_c1 [expr {$mim_left - 0.2 - $plate_left}] [expr {($mim_top + $mim_bottom) / 2.0}]
+place $d_c1 [expr {$mim_left - $capm_left}] [expr {($mim_top + $mim_bottom) / 2.0}]
 
-# OUT: the top plate runs straight up on metal 4 into the pad, and metal 2 from the pad
-# serves R3 and M7
+# OUT: the top plate runs up on metal 5 past the bottom plate, down to a metal 4 island and
+# into the pad, and metal 2 from the pad serves R3 and M7
+# The metal 5 strap keeps the top plate's right edge, which is 1.71 um from the neighbour's.
 set out_bottom [expr {$height - 1.0}]
-rect m4 5.9 [expr {$mim_top - 0.6}] [expr {$x_pad + $pad_half}] [expr {$height - 0.05}]
+set strap_right [expr {$mim_left + $mim_width - 0.08}]
+rect m5 [expr {$strap_right - 1.6}] [expr {$mim_top - 1.0}] $strap_right [expr {$mim_top + 2.65}]
+rect m4 5.75 [expr {$mim_top + 1.35}] [expr {$x_pad + $pad_half}] [expr {$height - 0.05}]
+box values [um 5.75] [um [expr {$mim_top + 1.35}]] [um 6.93] [um [expr {$mim_top + 2.53}]]
+sky130::via4_draw
 rect m3 6.3 $out_bottom 7.8 [expr {$height - 0.15}]
 via2 7.45 [expr {$out_bottom + 0.1}] 7.75 [expr {$out_bottom + 0.4}]
 cut1 7.7 [expr {$out_bottom + 0.25}]
