@@ -84,7 +84,7 @@ T {17 kohm keeps A at the feed dc level while off} 1100 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_2.sym} 1460 440 0 0 {name=C1 model=cap_mim_m3_2 W=6.4 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 410 0 1 {name=l42 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1460 470 0 1 {name=l43 sig_type=std_logic lab=A}
-T {0.40 pF, five times the segment gate, sets the gain; 6.4 um is the widest that the column holds. OUT is the top plate, so the bottom plate's parasitic sits on A, ahead of the divider. Metal 4 to metal 5, because a metal 3 bottom plate over the rails gave the tap about 23 fF more while on, and this one about 9 fF} 1520 380 0 0 0.2 0.2 {}
+T {0.40 pF, five times the segment gate, sets the gain; 6.4 um is the widest that the column holds. OUT is the top plate, so the bottom plate's parasitic sits on A, ahead of the divider. Metal 4 to metal 5, because a metal 3 bottom plate over the rails put about 19 fF on A, and this one about 10 fF} 1520 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 660 0 0 {name=R3 L=7.97 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 630 0 1 {name=l44 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 200 690 0 1 {name=l45 sig_type=std_logic lab=B}
@@ -117,7 +117,7 @@ C {devices/lab_pin.sym} 220 850 0 1 {name=l59 sig_type=std_logic lab=DS}
 C {devices/lab_pin.sym} 220 910 0 1 {name=l60 sig_type=std_logic lab=DS}
 C {devices/lab_pin.sym} 180 880 0 0 {name=l61 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 220 880 0 1 {name=l62 sig_type=std_logic lab=VSS}
-T {dummy, a native MOS capacitor: inverted with its channel at VSS while the segment is off, cut off with it at VDD while on. Its gate capacitance tracks the segment's over the corners, which a MIM dummy does not (up to 14 % apart at ss_cold and ff_hot). 51 um balances the extracted layout, where A's plate and the wiring add about 14 fF that the tap sees only while on, so the schematic alone reads about 20 % heavier off} 260 820 0 0 0.2 0.2 {}
+T {dummy, a native MOS capacitor: inverted with its channel at VSS while the segment is off, cut off with it at VDD while on. Its gate capacitance tracks the segment's over the corners, which a MIM dummy does not (up to 14 % apart at ss_cold and ff_hot). 51 um balances the extracted layout, where A's plate and the wiring add about 14 fF that the tap sees only while on, so the schematic alone reads 16 to 23 % heavier off} 260 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 880 0 0 {name=M8 W=25.5 L=0.5 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 640 850 0 1 {name=l63 sig_type=std_logic lab=DS}
