@@ -9,8 +9,8 @@ if {[info exists env(LAYOUT_OUT)] && $env(LAYOUT_OUT) ne ""} {
 }
 file mkdir $out
 
-# the native dummy and its switch M8 share one finger length, and every row above them
-# rises with it
+# the native dummy and its switch M8 share one finger length, which balances the extracted
+# tap, and every row above them rises with it
 set dummy_finger 12.75
 set lift [expr {$dummy_finger - 10}]
 
