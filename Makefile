@@ -53,11 +53,14 @@ flow:
 	@mkdir -p build/flow
 	SIGNOFF_DIR=$(abspath build/flow) $(PYTHON) benches/flow.py
 
-# drawn power cell and feed metal, GDS into build/layout
+# drawn gate switch, power cell and feed metal, GDS into build/layout
 .PHONY: layout layout-png
 layout:
 	@rm -f build/layout/pa_core.gds build/layout/pa_core_cs.gds build/layout/pa_feed.gds \
-		build/layout/pa_core.spice build/layout/pa_core_cs.spice
+		build/layout/pa_core.spice build/layout/pa_core_cs.spice build/layout/seg_sw.gds
+	LAYOUT_OUT=build/layout magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		layout/seg_sw.tcl < /dev/null
+	@test -s build/layout/seg_sw.gds
 	LAYOUT_OUT=build/layout magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 		layout/pa_core.tcl < /dev/null
 	@test -s build/layout/pa_core.gds && test -s build/layout/pa_core_cs.gds && test -s build/layout/pa_feed.gds

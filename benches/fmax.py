@@ -49,9 +49,9 @@ def logical_lines(text):
 def segment_devices(text, cell=CELL, segments=SEGMENTS):
     """Fingers of every segment device of cell, as (instance, drain first, model and parameters).
 
-    A segment device is a kit nfet_01v8 with gate G<k>, one diffusion on D<k> and the other
-    and the bulk on VSS. An extracted layout gives one device a finger, with drain and source
-    in either order. Every segment must have the same fingers, because the unit cell stands
+    A segment device is a kit nfet_01v8 with gate G<k>, one diffusion on D<k>, the other on
+    S<k> and the bulk on VSUB. An extracted layout gives one device a finger, with drain and
+    source in either order. Every segment must have the same fingers, because the unit cell stands
     for each of them.
     """
     body = None
@@ -77,15 +77,15 @@ def segment_devices(text, cell=CELL, segments=SEGMENTS):
         if not tokens[0].lower().startswith("x") or len(tokens) < 6:
             continue
         drain, gate, source, bulk = (token.lower() for token in tokens[1:5])
-        if tokens[5].lower() != DEVICE or bulk != "vss":
+        if tokens[5].lower() != DEVICE or bulk != "vsub":
             continue
         match = re.fullmatch(r"g(\d+)", gate)
         if not match:
             continue
-        tap = f"d{match.group(1)}"
-        if (drain, source) == (tap, "vss"):
+        tap, return_tap = f"d{match.group(1)}", f"s{match.group(1)}"
+        if (drain, source) == (tap, return_tap):
             drain_first = True
-        elif (drain, source) == ("vss", tap):
+        elif (drain, source) == (return_tap, tap):
             drain_first = False
         else:
             continue
@@ -96,7 +96,7 @@ def segment_devices(text, cell=CELL, segments=SEGMENTS):
     if missing:
         raise NetlistError(
             f"{cell} has no {DEVICE} segment device on "
-            + ", ".join(f"G{index}/D{index}" for index in missing))
+            + ", ".join(f"G{index}/D{index}/S{index}" for index in missing))
     extra = sorted(set(found) - set(range(1, segments + 1)))
     if extra:
         raise NetlistError(f"{cell} has segment devices beyond {segments}: G{extra[0]}")
@@ -143,26 +143,37 @@ def gate_feed():
 
 
 def drain_feed():
-    lines = ["xdc dcentre dout 0 drain_conn", "xdh8 d8 dcentre 0 drain_half",
-             "xdh9 d9 dcentre 0 drain_half"]
-    lines += [f"xdd{k} d{k} d{k + 1} 0 drain_dist" for k in range(7, 0, -1)]
-    lines += [f"xdd{k} d{k + 1} d{k} 0 drain_dist" for k in range(9, 16)]
+    lines = ["xdc dcentre dout 0 drain_conn", "xdh8 t8 dcentre 0 drain_half",
+             "xdh9 t9 dcentre 0 drain_half"]
+    lines += [f"xdd{k} t{k} t{k + 1} 0 drain_dist" for k in range(7, 0, -1)]
+    lines += [f"xdd{k} t{k + 1} t{k} 0 drain_dist" for k in range(9, 16)]
+    lines += [f"xdt{k} d{k} t{k} drain_tap" for k in range(1, SEGMENTS + 1)]
+    return lines
+
+
+def return_strap():
+    lines = [f"xst{k} s{k} r{k} source_tap" for k in range(1, SEGMENTS + 1)]
+    lines += ["xre1 r1 0 0 return_end", f"xre{SEGMENTS} r{SEGMENTS} 0 0 return_end"]
+    lines += [f"xrd{k} r{k} r{k + 1} 0 return_dist" for k in range(1, SEGMENTS)]
     return lines
 
 
 def array_circuit():
-    fingers = [f"xrf{k} g{k} p{k} finger" for k in range(1, SEGMENTS + 1)]
+    paths = [f"xgp{k} g{k} p{k} gate_path" for k in range(1, SEGMENTS + 1)]
     gates = " ".join(f"p{k}" for k in range(1, SEGMENTS + 1))
     drains = " ".join(f"d{k}" for k in range(1, SEGMENTS + 1))
+    sources = " ".join(f"s{k}" for k in range(1, SEGMENTS + 1))
     return (["* gate feed"] + gate_feed() + ["", "* drain feed"] + drain_feed()
-            + ["", "* finger resistance"] + fingers
-            + ["", "* segments", f"xcore {gates}", f"+ {drains} 0 {CELL}"])
+            + ["", "* return strap"] + return_strap()
+            + ["", "* gate paths"] + paths
+            + ["", "* segments", f"xcore {gates}", f"+ {drains}", f"+ {sources} 0 {CELL}"])
 
 
 def unit_circuit(fingers):
-    lines = ["xrf gin p finger"]
+    # one segment with its own gate path, drain pad and source path
+    lines = ["xgp gin p gate_path", "xdt d dout drain_tap", "xst s 0 source_tap"]
     for name, drain_first, model in fingers:
-        lines.append(f"{name} dout p 0 0 {model}" if drain_first else f"{name} 0 p dout 0 {model}")
+        lines.append(f"{name} d p s 0 {model}" if drain_first else f"{name} s p d 0 {model}")
     return lines
 
 
@@ -196,7 +207,7 @@ def feed_deck(includes):
     return "\n".join(
         ["* gate feed and finger resistance at dc"] + [f".include {path}" for path in includes]
         + ["", "vgin gin 0 0"] + gate_feed() + sources
-        + ["", "vfinger fa 0 0", f"ifinger 0 fb {TAP_CURRENT:g}", "xrf fb fa finger", "",
+        + ["", "vfinger fa 0 0", f"ifinger 0 fb {TAP_CURRENT:g}", "xgp fb fa gate_path", "",
            ".control", "set num_threads=1", "op",
            f"write feed.raw v(gin) v(gcentre) {taps} v(fb)", ".endc", ".end", ""])
 

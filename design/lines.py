@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-"""Write design/lines.spice, the feed-line sections and gate-finger resistance of pa_cell.
+"""Write design/lines.spice, the feed, return and tap sections of pa_cell.
 
 The geometry is read from layout/geometry.tcl, the numbers that layout/pa_core.tcl draws with.
 Series resistance is the drawn squares times the kit's sheet resistance (a parameter
-expression, so it follows the corner), inductance is Grover's formula for a flat bar, and
-capacitance comes from a capacitance-only Magic extraction of the drawn feed metal alone, which
-this script runs in a temporary folder.
+expression, so it follows the corner) plus the drawn contacts and via cuts at Magic's
+resistance for each, inductance is Grover's formula for a flat bar, and capacitance comes from
+a capacitance-only Magic extraction of the drawn feed and return metal alone, which this script
+runs in a temporary folder.
 """
 import math
 import os
@@ -19,6 +20,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 GEOMETRY = ROOT / "layout" / "geometry.tcl"
 LAYOUT_SCRIPT = ROOT / "layout" / "pa_core.tcl"
+SWITCH_SCRIPT = ROOT / "layout" / "seg_sw.tcl"
 
 LINES = {
     # name: (cell, metal, sheet parameter, thickness um)
@@ -43,8 +45,22 @@ foreach {cell layer bottom top} {
     extract all
     ext2spice -o ${cell}_line.spice
 }
+load pa_return
+extract all
+ext2spice cthresh 0
+ext2spice -o pa_return.spice
 quit -noprompt
 """
+
+# the kit's resistance parameters of one cut, which follow the corner
+CUT_OHMS = {"licon": "sw_rcp1", "mcon": "sw_rcl1", "via1": "sw_rcvia", "via2": "sw_rcvia2",
+            "via3": "sw_rcvia3", "via4": "sw_rcvia4"}
+SHEETS = {metal: f"sw_sky130_fd_pr__res_generic_m{metal}_rs" for metal in range(1, 6)}
+# metal thickness in um, for the inductance of a bar
+THICKNESS = {1: 0.36, 2: 0.36, 3: 0.845, 4: 0.845, 5: 1.26}
+# height of each metal's middle above the substrate in the kit's stack, in um, for the
+# inductance of a via stack
+HEIGHT = {1: 1.56, 2: 2.19, 3: 3.21, 4: 4.44, 5: 6.0}
 
 UNITS = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9}
 
@@ -103,6 +119,7 @@ def extract_feeds(geometry):
     """Capacitance of each feed line and of its connector, from the drawn metal."""
     with tempfile.TemporaryDirectory(prefix="lines_") as folder:
         environment = dict(os.environ, LAYOUT_OUT=folder)
+        magic(SWITCH_SCRIPT, ROOT, environment)
         magic(LAYOUT_SCRIPT, ROOT, environment)
         script = Path(folder) / "extract.tcl"
         script.write_text(EXTRACT % {
@@ -117,6 +134,7 @@ def extract_feeds(geometry):
             if not full > line:
                 raise LinesError(f"{cell}: the connector adds no capacitance ({full} F, {line} F)")
             result[kind] = {"line": line, "conn": full - line}
+        result["return"] = total_capacitance(Path(folder) / "pa_return.spice")
         return result
 
 
@@ -144,31 +162,124 @@ def section(name, kind, length, width, capacitance, source):
     ])
 
 
-def finger(geometry):
-    # Each finger is contacted at its bottom end, half of them through a poly bar from the
-    # neighbouring contacts, since the layout replaces the generator's alternate top contacts;
-    # one end gives rsh * w / (3 * l) a finger, about 3 % below the drawn resistance.
+def resistance(parts):
+    """Parameter expression of a series of cut arrays and metal runs.
+
+    parts holds ("cut", kind, count) and ("metal", number, squares) entries.
+    """
+    terms = []
+    for part in parts:
+        if part[0] == "cut":
+            _, kind, count = part
+            if not count >= 1:
+                raise LinesError(f"{kind}: {count} cuts")
+            terms.append(f"{CUT_OHMS[kind]}/{count:g}")
+        else:
+            _, metal, squares = part
+            if not squares > 0:
+                raise LinesError(f"met{metal}: {squares} squares")
+            terms.append(f"{SHEETS[metal]}*{squares:.6g}")
+    return "+".join(terms)
+
+
+def tap(name, comment, parts, inductance):
+    return "\n".join([
+        f"* {comment}",
+        f".subckt {name} a b",
+        f"r1 a m {{{resistance(parts)}}}",
+        f"l1 m b {inductance:.4g}",
+        f".ends {name}",
+        "",
+    ])
+
+
+def gate_path(geometry):
+    # Each finger is contacted at both ends, so its distributed resistance is a twelfth of the
+    # finger's; the contacts, the met1 spine and the pad's vias add in series.
     width = geometry["cs_finger_width"]
     length = geometry["cs_length"]
     fingers = int(geometry["cs_fingers"])
-    squares = width / length / 3 / fingers
+    ends = int(geometry["gate_bar_ends"])
+    if ends != 2:
+        raise LinesError(f"the gate model takes fingers contacted at both ends, not {ends}")
+    finger_squares = width / length / 12 / fingers
+    stack = geometry["gate_stack_height"]
+    parts = [("cut", "via2", int(geometry["gate_pad_via2_rows"])),
+             ("cut", "via1", int(geometry["gate_pad_via1_rows"])),
+             ("metal", 1, stack / geometry["gate_spine_width"]),
+             ("cut", "mcon", ends * int(geometry["gate_mcon_per_bar"])),
+             ("cut", "licon", ends * int(geometry["gate_licon_per_bar"]))]
+    expression = resistance(parts) + f"+sw_rp1*{finger_squares:.6g}"
+    inductance = bar_inductance(stack, geometry["gate_spine_width"], THICKNESS[1])
     return "\n".join([
-        f"* gate-finger resistance, {fingers} fingers {width:g} um by {length:g} um, "
-        "each contacted at one end",
-        ".subckt finger a b",
-        f"r1 a b {{sw_rp1*{squares:.6g}}}",
-        ".ends finger",
+        f"* gate path of a segment: pad vias, {stack:g} um met1 spine, contacts and "
+        f"{fingers} fingers {width:g} um by {length:g} um contacted at both ends",
+        ".subckt gate_path a b",
+        f"r1 a m {{{expression}}}",
+        f"l1 m b {inductance:.4g}",
+        ".ends gate_path",
         "",
     ])
+
+
+def source_tap(geometry):
+    # via1 cuts of every source diffusion in parallel, then the stack to the return strap
+    via1 = int(geometry["source_diffusions"] * geometry["source_via1_per_diffusion"])
+    parts = [("cut", "via1", via1)]
+    for level in (2, 3, 4):
+        parts.append(("cut", f"via{level}", int(geometry[f"source_via{level}_columns"]
+                                                 * geometry[f"source_via{level}_rows"])))
+    inductance = bar_inductance(HEIGHT[5] - HEIGHT[2], geometry["source_pad_width"], 0)
+    return tap("source_tap", f"source path of a segment, {via1} via1 cuts up to the return "
+               "strap", parts, inductance)
+
+
+def drain_tap(geometry):
+    cuts = int(geometry["drain_pad_via3_columns"] * geometry["drain_pad_via3_rows"])
+    inductance = bar_inductance(HEIGHT[4] - HEIGHT[3], geometry["drain_column_width"], 0)
+    return tap("drain_tap", f"drain pad of a segment, {cuts} via3 cuts to the drain feed",
+               [("cut", "via3", cuts)], inductance)
+
+
+def return_sections(geometry, capacitance):
+    """The return strap from each tap to the next and from the end taps to the end pins."""
+    metal = int(geometry["return_metal"])
+    width = geometry["return_width"]
+    total = geometry["return_length"]
+    pitch = geometry["pitch"]
+    spans = int(geometry["segments"]) - 1
+    if int(geometry["return_pins"]) != 2:
+        raise LinesError("the return model takes one pin at each end of the strap")
+    # taps lie at the segments' centres, the strap runs over the dummies too
+    end = (total - spans * pitch) / 2 - geometry["return_pin_length"] / 2
+    if not end > 0:
+        raise LinesError(f"the return strap ends {end} um from its last tap")
+    per_um = capacitance / total
+    parts = []
+    for name, length, source in (("return_end", end, "from the last tap to the pin's centre"),
+                                 ("return_dist", pitch, "between neighbouring taps")):
+        squares = length / width
+        parts.append("\n".join([
+            f"* return strap on met{metal}, {length:g} um long, {width:g} um wide, {source}; "
+            f"C by length of the extracted strap ({capacitance * 1e15:.4g} fF)",
+            f".subckt {name} a b vss",
+            f"r1 a m {{{SHEETS[metal]}*{squares:.6g}}}",
+            f"l1 m b {bar_inductance(length, width, THICKNESS[metal]):.4g}",
+            f"c1 a vss {per_um * length / 2:.4g}",
+            f"c2 b vss {per_um * length / 2:.4g}",
+            f".ends {name}",
+            "",
+        ]))
+    return parts
 
 
 def build(geometry, capacitance):
     pitch = geometry["pitch"]
     spans = int(geometry["segments"]) - 1
     parts = [
-        "* feed-line sections and gate-finger resistance of pa_cell",
+        "* feed, return and tap sections of pa_cell",
         "* generated by design/lines.py from layout/geometry.tcl and a capacitance-only Magic",
-        "* extraction of the feed metal that layout/pa_core.tcl draws",
+        "* extraction of the feed and return metal that layout/pa_core.tcl draws",
         "",
     ]
     for kind in LINES:
@@ -183,7 +294,8 @@ def build(geometry, capacitance):
                              f"half of one span of the extracted line ({line * 1e15:.4g} fF)"))
         parts.append(section(f"{kind}_dist", kind, pitch, width, per_span,
                              f"one of {spans} spans of the extracted line"))
-    parts.append(finger(geometry))
+    parts += return_sections(geometry, capacitance["return"])
+    parts += [gate_path(geometry), source_tap(geometry), drain_tap(geometry)]
     return "\n".join(parts)
 
 

@@ -28,7 +28,7 @@ set cs_centre 4.2
 set cc_centre 18.6
 
 # row of seg_sw cells between the gate feed and pa_core, one a segment at the pitch
-set switch_height 40
+set switch_height 49.35
 
 # gate feed on met3 below the switch row, drain feed on met4 above the row, at the planned
 # widths; the gate feed stays far below its resistance budget of 0.23 R_u/16 at this pitch

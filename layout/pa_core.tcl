@@ -1,4 +1,5 @@
-# draws pa_core, pa_core_cs and pa_feed, and writes their GDS into $LAYOUT_OUT (build/layout)
+# draws pa_core, pa_core_cs and pa_feed, and writes their GDS into $LAYOUT_OUT (build/layout);
+# pa_feed places the seg_sw columns that layout/seg_sw.tcl writes there first
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pa_core.tcl
 
 source [file join [file dirname [file normalize [info script]]] geometry.tcl]
@@ -512,8 +513,25 @@ rect m$return_metal [expr {$return_half - $return_pin_length}] [expr {-$return_w
 label VSS c m$return_metal
 port make $port_index
 
+# gate switches, one column under each segment, drawn by layout/seg_sw.tcl into the same folder
+set switch_gds [file join $out seg_sw.gds]
+if {![file exists $switch_gds]} {
+    error "$switch_gds is missing; layout/seg_sw.tcl draws it"
+}
+gds read $switch_gds
+load seg_sw
+select top cell
+lassign [box values] left bottom right top
+select clear
+if {$right - $left != round($pitch / 0.005) || $top - $bottom != round($switch_height / 0.005)} {
+    error "seg_sw is [expr {($right - $left) * 0.005}] by [expr {($top - $bottom) * 0.005}] um, not the pitch by switch_height"
+}
+
 load pa_feed
 place pa_core 0 0
+for {set k 1} {$k <= $segments} {incr k} {
+    place seg_sw [expr {$k * $pitch}] -$switch_height
+}
 place pa_gate_feed $centre $gate_line
 place pa_drain_feed $drain_centre $drain_line
 place pa_return $return_middle $return_centre

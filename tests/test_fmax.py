@@ -20,15 +20,16 @@ GM, GDS, CGS, RG = 10e-3, 1e-3, 50e-15, 20.0
 def core_netlist(parameters=None, order=None, skip=(), ends=True):
     parameters = parameters or {}
     order = order or range(1, 17)
-    ports = " ".join([f"G{k}" for k in range(1, 17)] + [f"D{k}" for k in range(1, 17)])
-    lines = ["* core", f".subckt pa_core_cs {ports}", "+ VSS"]
+    ports = " ".join([f"G{k}" for k in range(1, 17)] + [f"D{k}" for k in range(1, 17)]
+                     + [f"S{k}" for k in range(1, 17)])
+    lines = ["* core", f".subckt pa_core_cs {ports}", "+ VSUB"]
     for k in order:
         if k in skip:
             continue
-        lines.append(f"XMN{k} D{k} G{k} VSS VSS sky130_fd_pr__nfet_01v8 "
+        lines.append(f"XMN{k} D{k} G{k} S{k} VSUB sky130_fd_pr__nfet_01v8 "
                      f"{parameters.get(k, SIZE)}")
         lines.append(f"+ {JUNCTIONS}")
-    lines.append("XMDNL VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 " + DEVICE_PARAMETERS)
+    lines.append("XMDNL VSUB VSUB VSUB VSUB sky130_fd_pr__nfet_01v8 " + DEVICE_PARAMETERS)
     if ends:
         lines.append(".ends pa_core_cs")
     return "\n".join(lines) + "\n"
@@ -83,18 +84,20 @@ def test_segment_devices_reads_every_segment_in_order():
 def test_unit_uses_the_segment_device_line():
     device = fmax.segment_devices(core_netlist())[0]
     assert fmax.unit_circuit(device) == [
-        "xrf gin p finger", "XMN1 dout p 0 0 sky130_fd_pr__nfet_01v8 " + DEVICE_PARAMETERS]
+        "xgp gin p gate_path", "xdt d dout drain_tap", "xst s 0 source_tap",
+        "XMN1 d p s 0 sky130_fd_pr__nfet_01v8 " + DEVICE_PARAMETERS]
 
 
 def extracted_netlist(swap=()):
     # one device a finger, as Magic extracts them, with drain and source in either order
-    ports = " ".join([f"G{k}" for k in range(1, 17)] + [f"D{k}" for k in range(1, 17)])
-    lines = ["* extracted", f".subckt pa_core_cs {ports} VSS"]
+    ports = " ".join([f"G{k}" for k in range(1, 17)] + [f"D{k}" for k in range(1, 17)]
+                     + [f"S{k}" for k in range(1, 17)])
+    lines = ["* extracted", f".subckt pa_core_cs {ports} VSUB"]
     for k in range(1, 17):
         for finger in range(2):
             flipped = (k, finger) in swap or finger == 1
-            ends = f"VSS G{k} D{k}" if flipped else f"D{k} G{k} VSS"
-            lines.append(f"X{k}_{finger} {ends} VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15")
+            ends = f"S{k} G{k} D{k}" if flipped else f"D{k} G{k} S{k}"
+            lines.append(f"X{k}_{finger} {ends} VSUB sky130_fd_pr__nfet_01v8 w=4 l=0.15")
     lines.append(".ends pa_core_cs")
     return "\n".join(lines) + "\n"
 
@@ -105,12 +108,13 @@ def test_segment_devices_group_the_fingers_of_each_segment():
     assert [(name, drain_first) for name, drain_first, _ in devices[6]] == \
         [("X7_0", True), ("X7_1", False)]
     assert fmax.unit_circuit(devices[0]) == [
-        "xrf gin p finger", "X1_0 dout p 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15",
-        "X1_1 0 p dout 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15"]
+        "xgp gin p gate_path", "xdt d dout drain_tap", "xst s 0 source_tap",
+        "X1_0 d p s 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15",
+        "X1_1 s p d 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15"]
 
 
 def test_segment_devices_fail_on_a_segment_with_a_finger_missing():
-    text = extracted_netlist().replace("X9_1 VSS G9 D9 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15\n", "")
+    text = extracted_netlist().replace("X9_1 S9 G9 D9 VSUB sky130_fd_pr__nfet_01v8 w=4 l=0.15\n", "")
     with pytest.raises(NetlistError, match="segment 9 .* differs"):
         fmax.segment_devices(text)
 
@@ -261,12 +265,14 @@ def test_measure_bias_fails_when_the_device_is_off(tmp_path):
 
 def test_array_joins_every_tap_to_the_ports():
     circuit = [line for line in fmax.array_circuit() if line and not line.startswith("*")]
-    fingers = {line.split()[1]: line.split()[2] for line in circuit if line.startswith("xrf")}
-    assert fingers == {f"g{k}": f"p{k}" for k in range(1, 17)}
+    paths = {line.split()[1]: line.split()[2] for line in circuit if line.startswith("xgp")}
+    assert paths == {f"g{k}": f"p{k}" for k in range(1, 17)}
 
-    for root, kinds, prefix in (("gin", ("gate_",), "g"), ("dout", ("drain_",), "d")):
+    for root, kinds, prefix, count in (("gin", ("gate_",), "p", 33),
+                                       ("dout", ("drain_",), "d", 33),
+                                       ("0", ("return_", "source_"), "s", 33)):
         edges = [line.split()[1:3] for line in circuit if line.split()[-1].startswith(kinds)]
-        assert len(edges) == 17
+        assert len(edges) == count
         reached, frontier = {root}, [root]
         while frontier:
             node = frontier.pop()
@@ -278,8 +284,9 @@ def test_array_joins_every_tap_to_the_ports():
         assert {f"{prefix}{k}" for k in range(1, 17)} <= reached
 
     assert circuit[-1].split()[-1] == "pa_core_cs"
-    assert " ".join(circuit[-2:]).split()[1:-1] == (
-        [f"p{k}" for k in range(1, 17)] + ["+"] + [f"d{k}" for k in range(1, 17)] + ["0"])
+    assert " ".join(circuit[-3:]).split()[1:-1] == (
+        [f"p{k}" for k in range(1, 17)] + ["+"] + [f"d{k}" for k in range(1, 17)] + ["+"]
+        + [f"s{k}" for k in range(1, 17)] + ["0"])
 
 
 def test_check_log_passes_warnings_and_fails_errors():
