@@ -70,7 +70,7 @@ def analog_top(title, header, netlist, source):
     lines += ["rsrc src rfin 50", "rload rfout 0 50", ""]
     lines += enables(15)
     lines += ["", "xdut rfin rfout iref tgt tgtref " + " ".join(f"en{k}" for k in range(16)),
-              "+ cmpclk cmp vdd 0 squall_analog", ""]
+              "+ cmpclk cmp vdd 0 0 squall_analog", ""]
     return lines
 
 

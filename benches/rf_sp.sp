@@ -23,7 +23,7 @@ rport2 src2 rfout 50
 
 xdut rfin rfout iref tgt tgtref
 + en_on en_on en_on en_on en_on en_on en_on en_on en_on en_on en_on en_on en_on en_on en_on en_on
-+ clk_off cmp vdd 0 squall_analog
++ clk_off cmp vdd 0 0 squall_analog
 
 .control
 set num_threads=1

@@ -67,7 +67,7 @@ def common(title, header, netlist, tgt, phase_deg=0.0):
               "rsrc src rfin 50",
               "rload rfout 0 50", "",
               "xdut rfin rfout iref tgt tgtref " + ENABLES,
-              "+ cmpclk cmp vdd 0 squall_analog", ""]
+              "+ cmpclk cmp vdd 0 0 squall_analog", ""]
     return lines
 
 

@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 1440 220 0 0 {name=l19 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1480 250 0 1 {name=l20 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 1480 220 0 1 {name=l21 sig_type=std_logic lab=VSS}
 T {3x M1 width holds X near 0.5 V so M1 stays saturated; drain swings above VDD} 1520 160 0 0 0.2 0.2 {}
-C {design/ind.sym} 200 440 0 0 {name=L2 L=4.7n}
+C {design/ind.sym} 200 440 0 0 {name=L2 L=3.9n}
 C {devices/lab_pin.sym} 200 410 0 1 {name=l22 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 200 470 0 1 {name=l23 sig_type=std_logic lab=DD}
 T {resonates the drain and gate-feed capacitance at 2.4 GHz} 260 380 0 0 0.2 0.2 {}

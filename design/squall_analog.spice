@@ -1,36 +1,98 @@
 * analog top: bias, driver, power cell, output network, detector and comparator
 .subckt squall_analog RFIN RFOUT IREF TGT TGTREF
 + EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 EN8 EN9 EN10 EN11 EN12 EN13 EN14 EN15
-+ CMPCLK CMP VDD VSS
++ CMPCLK CMP VDD VSSD VSSP
 
-xbias IREF VBDRV VBFEED VBPA VDD VSS bias
-xdrv RFIN GIN VBDRV VDD VSS drv
+xbias IREF VBDRV VBFEED VBPA VDDA VSSD bias
+xdrv RFIN GIN VBDRV VDDR VSSD drv
 
 * enable buffers; each drives only the static thick-oxide gates of one seg_sw
-xbuf_en0 EN0 VSS VSS VDD VDD ENB0 sky130_fd_sc_hd__buf_2
-xbuf_en1 EN1 VSS VSS VDD VDD ENB1 sky130_fd_sc_hd__buf_2
-xbuf_en2 EN2 VSS VSS VDD VDD ENB2 sky130_fd_sc_hd__buf_2
-xbuf_en3 EN3 VSS VSS VDD VDD ENB3 sky130_fd_sc_hd__buf_2
-xbuf_en4 EN4 VSS VSS VDD VDD ENB4 sky130_fd_sc_hd__buf_2
-xbuf_en5 EN5 VSS VSS VDD VDD ENB5 sky130_fd_sc_hd__buf_2
-xbuf_en6 EN6 VSS VSS VDD VDD ENB6 sky130_fd_sc_hd__buf_2
-xbuf_en7 EN7 VSS VSS VDD VDD ENB7 sky130_fd_sc_hd__buf_2
-xbuf_en8 EN8 VSS VSS VDD VDD ENB8 sky130_fd_sc_hd__buf_2
-xbuf_en9 EN9 VSS VSS VDD VDD ENB9 sky130_fd_sc_hd__buf_2
-xbuf_en10 EN10 VSS VSS VDD VDD ENB10 sky130_fd_sc_hd__buf_2
-xbuf_en11 EN11 VSS VSS VDD VDD ENB11 sky130_fd_sc_hd__buf_2
-xbuf_en12 EN12 VSS VSS VDD VDD ENB12 sky130_fd_sc_hd__buf_2
-xbuf_en13 EN13 VSS VSS VDD VDD ENB13 sky130_fd_sc_hd__buf_2
-xbuf_en14 EN14 VSS VSS VDD VDD ENB14 sky130_fd_sc_hd__buf_2
-xbuf_en15 EN15 VSS VSS VDD VDD ENB15 sky130_fd_sc_hd__buf_2
+xbuf_en0 EN0 VSSD VSSD VDDE VDDE ENB0 sky130_fd_sc_hd__buf_2
+xbuf_en1 EN1 VSSD VSSD VDDE VDDE ENB1 sky130_fd_sc_hd__buf_2
+xbuf_en2 EN2 VSSD VSSD VDDE VDDE ENB2 sky130_fd_sc_hd__buf_2
+xbuf_en3 EN3 VSSD VSSD VDDE VDDE ENB3 sky130_fd_sc_hd__buf_2
+xbuf_en4 EN4 VSSD VSSD VDDE VDDE ENB4 sky130_fd_sc_hd__buf_2
+xbuf_en5 EN5 VSSD VSSD VDDE VDDE ENB5 sky130_fd_sc_hd__buf_2
+xbuf_en6 EN6 VSSD VSSD VDDE VDDE ENB6 sky130_fd_sc_hd__buf_2
+xbuf_en7 EN7 VSSD VSSD VDDE VDDE ENB7 sky130_fd_sc_hd__buf_2
+xbuf_en8 EN8 VSSD VSSD VDDE VDDE ENB8 sky130_fd_sc_hd__buf_2
+xbuf_en9 EN9 VSSD VSSD VDDE VDDE ENB9 sky130_fd_sc_hd__buf_2
+xbuf_en10 EN10 VSSD VSSD VDDE VDDE ENB10 sky130_fd_sc_hd__buf_2
+xbuf_en11 EN11 VSSD VSSD VDDE VDDE ENB11 sky130_fd_sc_hd__buf_2
+xbuf_en12 EN12 VSSD VSSD VDDE VDDE ENB12 sky130_fd_sc_hd__buf_2
+xbuf_en13 EN13 VSSD VSSD VDDE VDDE ENB13 sky130_fd_sc_hd__buf_2
+xbuf_en14 EN14 VSSD VSSD VDDE VDDE ENB14 sky130_fd_sc_hd__buf_2
+xbuf_en15 EN15 VSSD VSSD VDDE VDDE ENB15 sky130_fd_sc_hd__buf_2
 
-xpa GIN DOUT ENB0 ENB1 ENB2 ENB3 ENB4 ENB5 ENB6 ENB7 ENB8 ENB9 ENB10 ENB11 ENB12 ENB13 ENB14 ENB15
-+ VBFEED VBPA VDD VDD VSS pa_cell
-xout DOUT RFOUT VDD VSS omatch
+* enable filters
+* The drawn switch couples about 1 fF of its output onto its enable pin. Each enable
+* reaches its switch through 20 kohm with 0.4 pF to the power cell's ground, so the
+* coupled RF closes on die and the buffers' outputs, which sit at a rail, stay quiet.
+xren0 ENB0 ENS0 VSSD sky130_fd_pr__res_high_po w=0.35 l=60
+xcen0 ENS0 VSSP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xren1 ENB1 ENS1 VSSD sky130_fd_pr__res_high_po w=0.35 l=60
+xcen1 ENS1 VSSP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xren2 ENB2 ENS2 VSSD sky130_fd_pr__res_high_po w=0.35 l=60
+xcen2 ENS2 VSSP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xren3 ENB3 ENS3 VSSD sky130_fd_pr__res_high_po w=0.35 l=60
+xcen3 ENS3 VSSP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xren4 ENB4 ENS4 VSSD sky130_fd_pr__res_high_po w=0.35 l=60
+xcen4 ENS4 VSSP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xren5 ENB5 ENS5 VSSD sky130_fd_pr__res_high_po w=0.35 l=60
+xcen5 ENS5 VSSP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xren6 ENB6 ENS6 VSSD sky130_fd_pr__res_high_po w=0.35 l=60
+xcen6 ENS6 VSSP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xren7 ENB7 ENS7 VSSD sky130_fd_pr__res_high_po w=0.35 l=60
+xcen7 ENS7 VSSP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xren8 ENB8 ENS8 VSSD sky130_fd_pr__res_high_po w=0.35 l=60
+xcen8 ENS8 VSSP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xren9 ENB9 ENS9 VSSD sky130_fd_pr__res_high_po w=0.35 l=60
+xcen9 ENS9 VSSP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xren10 ENB10 ENS10 VSSD sky130_fd_pr__res_high_po w=0.35 l=60
+xcen10 ENS10 VSSP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xren11 ENB11 ENS11 VSSD sky130_fd_pr__res_high_po w=0.35 l=60
+xcen11 ENS11 VSSP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xren12 ENB12 ENS12 VSSD sky130_fd_pr__res_high_po w=0.35 l=60
+xcen12 ENS12 VSSP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xren13 ENB13 ENS13 VSSD sky130_fd_pr__res_high_po w=0.35 l=60
+xcen13 ENS13 VSSP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xren14 ENB14 ENS14 VSSD sky130_fd_pr__res_high_po w=0.35 l=60
+xcen14 ENS14 VSSP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xren15 ENB15 ENS15 VSSD sky130_fd_pr__res_high_po w=0.35 l=60
+xcen15 ENS15 VSSP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+
+xpa GIN DOUT ENS0 ENS1 ENS2 ENS3 ENS4 ENS5 ENS6 ENS7 ENS8 ENS9 ENS10 ENS11 ENS12 ENS13 ENS14 ENS15 VBFEED VBPA VCAS VDD VSSP pa_cell
+xout DOUT RFOUT VDD VSSP omatch
+
+* cascode gates
+* The drawn cascode gates carry about 36 mA rms of displacement current at ff_cold, so VCAS is
+* a low-impedance node of its own: 5 ohm from VDD and 20 pF straight to the power cell's
+* ground. A series damping resistor there left 0.1 V of RF on the gates and cost 2 dB of P1dB.
+XRCAS VDD VCAS sky130_fd_pr__res_generic_po w=10 l=1
+XCCAS VCAS VSSP sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=16
+
+* supply decoupling
+* 80 pF to the power cell's ground closes the choke's current on die
+XCDP VDD VSSP sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=16
+* The driver's supply is decoupled to the power cell's ground, because the driver's output
+* current returns through the power cell's gates. Decoupled to VSSD it closes a loop through
+* both ground bonds and oscillates near 2.4 GHz.
+* 5 ohm drops about 20 mV of the driver's 4.2 mA
+XRDR VDD VDDR sky130_fd_pr__res_generic_po w=10 l=1
+* 40 pF, 1.7 ohm at 2.4 GHz against the 5 ohm feed
+XCDR VDDR VSSP sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=8
+* 19 ohm drops about 40 mV of the bias, detector and comparator current
+XRDA VDD VDDA sky130_fd_pr__res_generic_po w=10 l=4
+* 40 pF to their own ground
+XCDA VDDA VSSD sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=8
+* 10 kohm, the static enable buffers draw only leakage
+XRDE VDD VDDE VSSD sky130_fd_pr__res_high_po w=0.35 l=9
+* 40 pF to their own ground
+XCDE VDDE VSSD sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=8
 
 * detector and comparator
-xdet RFOUT TGT TGTREF DETP DETN VDD VSS det
-xbuf_clk CMPCLK VSS VSS VDD VDD CLKB sky130_fd_sc_hd__buf_2
-xcmp DETP DETN CLKB CMPO VDD VSS cmp
-xbuf_cmp CMPO VSS VSS VDD VDD CMP sky130_fd_sc_hd__buf_1
+xdet RFOUT TGT TGTREF DETP DETN VDDA VSSD det
+xbuf_clk CMPCLK VSSD VSSD VDDA VDDA CLKB sky130_fd_sc_hd__buf_2
+xcmp DETP DETN CLKB CMPO VDDA VSSD cmp
+xbuf_cmp CMPO VSSD VSSD VDDA VDDA CMP sky130_fd_sc_hd__buf_1
 .ends squall_analog
