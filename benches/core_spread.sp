@@ -1,52 +1,38 @@
-pa_core segment spread: small-signal drain current of each segment at one bias
+core_spread: fundamental drain current of each segment at the nominal drive, top code
+.include design/lines.spice
+.include design/pa_cell.spice
+.include design/omatch.spice
+.include design/squall_analog.spice
 
-* every gate at one bias and one small-signal drive; cascode gates and drains at the supply, as in the power cell
-vgate gate 0 dc 0.55 ac 1
-vcas vcas 0 {vdd}
-vd1 d1 0 {vdd}
-vd2 d2 0 {vdd}
-vd3 d3 0 {vdd}
-vd4 d4 0 {vdd}
-vd5 d5 0 {vdd}
-vd6 d6 0 {vdd}
-vd7 d7 0 {vdd}
-vd8 d8 0 {vdd}
-vd9 d9 0 {vdd}
-vd10 d10 0 {vdd}
-vd11 d11 0 {vdd}
-vd12 d12 0 {vdd}
-vd13 d13 0 {vdd}
-vd14 d14 0 {vdd}
-vd15 d15 0 {vdd}
-vd16 d16 0 {vdd}
+.options klu trtol=20
 
-xcore gate gate gate gate gate gate gate gate gate gate gate gate gate gate gate gate
-+ d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vcas 0 pa_core
+* supply and references
+vdd vdd 0 {vdd}
+iref vdd iref 20u
+vtgtref tgtref 0 0.9
+vtgt tgt_src 0 1.2
+rtgt tgt_src tgt 1k
 
+* logic levels: top code, comparator idle
+von en_on 0 {vdd}
+voff clk_off 0 0
+
+* 50 ohm port at the nominal drive (-9.4 dBm available, the input P1dB at tt), 50 ohm load
+vsrc src 0 sin(0 0.214304 2.4g)
+rsrc src rfin 50
+rload rfout 0 50
+
+xdut rfin rfout iref tgt tgtref
++ en_on en_on en_on en_on en_on en_on en_on en_on en_on en_on en_on en_on en_on en_on en_on en_on
++ clk_off cmp vdd 0 0 squall_analog
+
+* the segments' gate bias follows the drive within about 100 ns at ss_hot, so the currents are
+* taken over the last 20 ns of 160 ns
 .control
 set num_threads=1
-ac lin 1 2.4g 2.4g
-let i1 = mag(i(vd1))
-let i2 = mag(i(vd2))
-let i3 = mag(i(vd3))
-let i4 = mag(i(vd4))
-let i5 = mag(i(vd5))
-let i6 = mag(i(vd6))
-let i7 = mag(i(vd7))
-let i8 = mag(i(vd8))
-let i9 = mag(i(vd9))
-let i10 = mag(i(vd10))
-let i11 = mag(i(vd11))
-let i12 = mag(i(vd12))
-let i13 = mag(i(vd13))
-let i14 = mag(i(vd14))
-let i15 = mag(i(vd15))
-let i16 = mag(i(vd16))
-compose currents values $&i1 $&i2 $&i3 $&i4 $&i5 $&i6 $&i7 $&i8 $&i9 $&i10 $&i11 $&i12 $&i13 $&i14 $&i15 $&i16
-let average = mean(currents)
-let spread = vecmax(abs(currents - average)) / average * 100
-let average_ma = average * 1000
-echo ac_current_ma = $&average_ma
-echo spread_pct = $&spread
+set filetype=binary
+save i(l.xdut.xpa.xdt1.l1) i(l.xdut.xpa.xdt2.l1) i(l.xdut.xpa.xdt3.l1) i(l.xdut.xpa.xdt4.l1) i(l.xdut.xpa.xdt5.l1) i(l.xdut.xpa.xdt6.l1) i(l.xdut.xpa.xdt7.l1) i(l.xdut.xpa.xdt8.l1) i(l.xdut.xpa.xdt9.l1) i(l.xdut.xpa.xdt10.l1) i(l.xdut.xpa.xdt11.l1) i(l.xdut.xpa.xdt12.l1) i(l.xdut.xpa.xdt13.l1) i(l.xdut.xpa.xdt14.l1) i(l.xdut.xpa.xdt15.l1) i(l.xdut.xpa.xdt16.l1)
+tran 10p 160n
+write core_spread.raw
 .endc
 .end
