@@ -108,7 +108,7 @@ def deck(header, netlist):
              "xdut rfin rfout iref tgt tgtref " + " ".join(["en_on"] * SEGMENTS),
              "+ clk_off cmp vdd 0 0 squall_analog", "",
              ".control", "set filetype=binary", f"save {saves}",
-             f"tran 10p {len(LEVELS_DBM) * HOLD:.6g}", "write current_density.raw", ".endc",
+             f"tran 10p {len(LEVELS_DBM) * HOLD + 1e-9:.6g}", "write current_density.raw", ".endc",
              ".end", ""]
     return "\n".join(text)
 

@@ -111,6 +111,35 @@ def segment_devices(text, cell=CELL, segments=SEGMENTS):
     return [found[index] for index in range(1, segments + 1)]
 
 
+def split_gates(text, cell=CELL, segments=SEGMENTS):
+    """The cell's subcircuit with each segment device's gate moved onto port F<k>.
+
+    The extraction joins the gate's metal and its poly into one net G<k>, so its wiring
+    capacitance would sit behind the whole gate path. In the drawing that metal lies ahead of
+    the poly contacts and fingers, so the bench puts the contacts and fingers (gate_fingers)
+    between G<k>, which keeps every extracted capacitor, and the devices on F<k>.
+    """
+    devices = {name.lower() for fingers in segment_devices(text, cell, segments)
+               for name, _, _ in fingers}
+    body, inside, header = [], False, None
+    for line in logical_lines(text):
+        tokens = line.split()
+        keyword = tokens[0].lower()
+        if keyword == ".subckt" and len(tokens) > 1 and tokens[1].lower() == cell.lower():
+            inside = True
+            header = tokens
+            continue
+        if inside and keyword == ".ends":
+            break
+        if inside:
+            if keyword in devices:
+                tokens[2] = "f" + re.fullmatch(r"g(\d+)", tokens[2].lower()).group(1)
+            body.append(" ".join(tokens))
+    ports = header[2:] + [f"F{k}" for k in range(1, segments + 1)]
+    return "\n".join([f".subckt {cell}_split " + " ".join(ports)] + body
+                     + [f".ends {cell}_split", ""])
+
+
 def effective_resistance(source_voltage, tap_voltages, tap_current):
     """Resistance of a feed seen by equal taps, from the DC tap voltages.
 
@@ -159,19 +188,23 @@ def return_strap():
 
 
 def array_circuit():
-    paths = [f"xgp{k} g{k} p{k} gate_path" for k in range(1, SEGMENTS + 1)]
+    paths = [f"xgp{k} g{k} p{k} gate_pad" for k in range(1, SEGMENTS + 1)]
+    paths += [f"xgf{k} p{k} f{k} gate_fingers" for k in range(1, SEGMENTS + 1)]
     gates = " ".join(f"p{k}" for k in range(1, SEGMENTS + 1))
     drains = " ".join(f"d{k}" for k in range(1, SEGMENTS + 1))
     sources = " ".join(f"s{k}" for k in range(1, SEGMENTS + 1))
+    fingers = " ".join(f"f{k}" for k in range(1, SEGMENTS + 1))
     return (["* gate feed"] + gate_feed() + ["", "* drain feed"] + drain_feed()
             + ["", "* return strap"] + return_strap()
             + ["", "* gate paths"] + paths
-            + ["", "* segments", f"xcore {gates}", f"+ {drains}", f"+ {sources} 0 {CELL}"])
+            + ["", "* segments", f"xcore {gates}", f"+ {drains}", f"+ {sources} 0",
+               f"+ {fingers} {CELL}_split"])
 
 
 def unit_circuit(fingers):
     # one segment with its own gate path, drain pad and source path
-    lines = ["xgp gin p gate_path", "xdt d dout drain_tap", "xst s 0 source_tap"]
+    lines = ["xgp gin w gate_pad", "xgf w p gate_fingers", "xdt d dout drain_tap",
+             "xst s 0 source_tap"]
     for name, drain_first, model in fingers:
         lines.append(f"{name} d p s 0 {model}" if drain_first else f"{name} s p d 0 {model}")
     return lines
@@ -269,8 +302,10 @@ def measure(folder, header, netlist, lines=LINES):
     kit, cells, feeds = (Path(path).resolve() for path in (header, netlist, lines))
 
     run_ngspice(folder, "feed", feed_deck([kit, feeds]), ["feed.raw"])
+    split = folder / "array_core.spice"
+    split.write_text(split_gates(Path(netlist).read_text()))
     run_ngspice(folder, "array",
-                twoport_deck("fmax array", [kit, cells, feeds], array_circuit(), "array",
+                twoport_deck("fmax array", [kit, cells, split, feeds], array_circuit(), "array",
                              [f"xcore.{name.lower()}" for group in devices
                               for name, _, _ in group]),
                 ["array_bias.raw", "array_port1.raw", "array_port2.raw"])

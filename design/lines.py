@@ -211,6 +211,10 @@ def gate_path(geometry):
              ("cut", "licon", ends * int(geometry["gate_licon_per_bar"]))]
     expression = resistance(parts) + f"+sw_rp1*{finger_squares:.6g}"
     inductance = bar_inductance(stack, geometry["gate_spine_width"], THICKNESS[1])
+    # the same path in two parts, the metal (pad vias and spine) and the contacts and poly
+    # fingers behind it, for a bench that puts the gate metal's extracted capacitance between
+    pad = resistance(parts[:3])
+    fingers_only = resistance(parts[3:]) + f"+sw_rp1*{finger_squares:.6g}"
     return "\n".join([
         f"* gate path of a segment: pad vias, {stack:g} um met1 spine, contacts and "
         f"{fingers} fingers {width:g} um by {length:g} um contacted at both ends",
@@ -218,6 +222,17 @@ def gate_path(geometry):
         f"r1 a m {{{expression}}}",
         f"l1 m b {inductance:.4g}",
         ".ends gate_path",
+        "",
+        "* the pad vias and met1 spine of the gate path alone",
+        ".subckt gate_pad a b",
+        f"r1 a m {{{pad}}}",
+        f"l1 m b {inductance:.4g}",
+        ".ends gate_pad",
+        "",
+        "* the contacts and poly fingers of the gate path alone",
+        ".subckt gate_fingers a b",
+        f"r1 a b {{{fingers_only}}}",
+        ".ends gate_fingers",
         "",
     ])
 

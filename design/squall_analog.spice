@@ -26,39 +26,73 @@ xbuf_en15 EN15 VSSD VSSD VDDE VDDE ENB15 sky130_fd_sc_hd__buf_2
 
 * enable filters
 * The drawn switch couples about 1 fF of its output onto its enable pin. Each enable
-* reaches its switch through 20 kohm with 0.4 pF to the power cell's ground, so the
-* coupled RF closes on die and the buffers' outputs, which sit at a rail, stay quiet.
-xren0 ENB0 ENS0 VSSD sky130_fd_pr__res_high_po w=0.35 l=60
+* reaches its switch through two sections of about 2.8 kohm and 0.4 pF, so the coupled RF
+* closes on die and the buffers' outputs, which sit at a rail, stay quiet, while the
+* enable still settles within a few ns of the code. One section of the same attenuation
+* would take about 20 ns and hold the trial's output past its strobe.
+xren0 ENB0 ENM0 VSSD sky130_fd_pr__res_high_po w=0.35 l=1
+xcem0 ENM0 VSSP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xrens0 ENM0 ENS0 VSSD sky130_fd_pr__res_high_po w=0.35 l=1
 xcen0 ENS0 VSSP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xren1 ENB1 ENS1 VSSD sky130_fd_pr__res_high_po w=0.35 l=60
+xren1 ENB1 ENM1 VSSD sky130_fd_pr__res_high_po w=0.35 l=1
+xcem1 ENM1 VSSP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xrens1 ENM1 ENS1 VSSD sky130_fd_pr__res_high_po w=0.35 l=1
 xcen1 ENS1 VSSP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xren2 ENB2 ENS2 VSSD sky130_fd_pr__res_high_po w=0.35 l=60
+xren2 ENB2 ENM2 VSSD sky130_fd_pr__res_high_po w=0.35 l=1
+xcem2 ENM2 VSSP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xrens2 ENM2 ENS2 VSSD sky130_fd_pr__res_high_po w=0.35 l=1
 xcen2 ENS2 VSSP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xren3 ENB3 ENS3 VSSD sky130_fd_pr__res_high_po w=0.35 l=60
+xren3 ENB3 ENM3 VSSD sky130_fd_pr__res_high_po w=0.35 l=1
+xcem3 ENM3 VSSP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xrens3 ENM3 ENS3 VSSD sky130_fd_pr__res_high_po w=0.35 l=1
 xcen3 ENS3 VSSP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xren4 ENB4 ENS4 VSSD sky130_fd_pr__res_high_po w=0.35 l=60
+xren4 ENB4 ENM4 VSSD sky130_fd_pr__res_high_po w=0.35 l=1
+xcem4 ENM4 VSSP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xrens4 ENM4 ENS4 VSSD sky130_fd_pr__res_high_po w=0.35 l=1
 xcen4 ENS4 VSSP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xren5 ENB5 ENS5 VSSD sky130_fd_pr__res_high_po w=0.35 l=60
+xren5 ENB5 ENM5 VSSD sky130_fd_pr__res_high_po w=0.35 l=1
+xcem5 ENM5 VSSP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xrens5 ENM5 ENS5 VSSD sky130_fd_pr__res_high_po w=0.35 l=1
 xcen5 ENS5 VSSP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xren6 ENB6 ENS6 VSSD sky130_fd_pr__res_high_po w=0.35 l=60
+xren6 ENB6 ENM6 VSSD sky130_fd_pr__res_high_po w=0.35 l=1
+xcem6 ENM6 VSSP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xrens6 ENM6 ENS6 VSSD sky130_fd_pr__res_high_po w=0.35 l=1
 xcen6 ENS6 VSSP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xren7 ENB7 ENS7 VSSD sky130_fd_pr__res_high_po w=0.35 l=60
+xren7 ENB7 ENM7 VSSD sky130_fd_pr__res_high_po w=0.35 l=1
+xcem7 ENM7 VSSP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xrens7 ENM7 ENS7 VSSD sky130_fd_pr__res_high_po w=0.35 l=1
 xcen7 ENS7 VSSP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xren8 ENB8 ENS8 VSSD sky130_fd_pr__res_high_po w=0.35 l=60
+xren8 ENB8 ENM8 VSSD sky130_fd_pr__res_high_po w=0.35 l=1
+xcem8 ENM8 VSSP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xrens8 ENM8 ENS8 VSSD sky130_fd_pr__res_high_po w=0.35 l=1
 xcen8 ENS8 VSSP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xren9 ENB9 ENS9 VSSD sky130_fd_pr__res_high_po w=0.35 l=60
+xren9 ENB9 ENM9 VSSD sky130_fd_pr__res_high_po w=0.35 l=1
+xcem9 ENM9 VSSP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xrens9 ENM9 ENS9 VSSD sky130_fd_pr__res_high_po w=0.35 l=1
 xcen9 ENS9 VSSP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xren10 ENB10 ENS10 VSSD sky130_fd_pr__res_high_po w=0.35 l=60
+xren10 ENB10 ENM10 VSSD sky130_fd_pr__res_high_po w=0.35 l=1
+xcem10 ENM10 VSSP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xrens10 ENM10 ENS10 VSSD sky130_fd_pr__res_high_po w=0.35 l=1
 xcen10 ENS10 VSSP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xren11 ENB11 ENS11 VSSD sky130_fd_pr__res_high_po w=0.35 l=60
+xren11 ENB11 ENM11 VSSD sky130_fd_pr__res_high_po w=0.35 l=1
+xcem11 ENM11 VSSP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xrens11 ENM11 ENS11 VSSD sky130_fd_pr__res_high_po w=0.35 l=1
 xcen11 ENS11 VSSP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xren12 ENB12 ENS12 VSSD sky130_fd_pr__res_high_po w=0.35 l=60
+xren12 ENB12 ENM12 VSSD sky130_fd_pr__res_high_po w=0.35 l=1
+xcem12 ENM12 VSSP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xrens12 ENM12 ENS12 VSSD sky130_fd_pr__res_high_po w=0.35 l=1
 xcen12 ENS12 VSSP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xren13 ENB13 ENS13 VSSD sky130_fd_pr__res_high_po w=0.35 l=60
+xren13 ENB13 ENM13 VSSD sky130_fd_pr__res_high_po w=0.35 l=1
+xcem13 ENM13 VSSP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xrens13 ENM13 ENS13 VSSD sky130_fd_pr__res_high_po w=0.35 l=1
 xcen13 ENS13 VSSP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xren14 ENB14 ENS14 VSSD sky130_fd_pr__res_high_po w=0.35 l=60
+xren14 ENB14 ENM14 VSSD sky130_fd_pr__res_high_po w=0.35 l=1
+xcem14 ENM14 VSSP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xrens14 ENM14 ENS14 VSSD sky130_fd_pr__res_high_po w=0.35 l=1
 xcen14 ENS14 VSSP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xren15 ENB15 ENS15 VSSD sky130_fd_pr__res_high_po w=0.35 l=60
+xren15 ENB15 ENM15 VSSD sky130_fd_pr__res_high_po w=0.35 l=1
+xcem15 ENM15 VSSP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xrens15 ENM15 ENS15 VSSD sky130_fd_pr__res_high_po w=0.35 l=1
 xcen15 ENS15 VSSP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 xpa GIN DOUT ENS0 ENS1 ENS2 ENS3 ENS4 ENS5 ENS6 ENS7 ENS8 ENS9 ENS10 ENS11 ENS12 ENS13 ENS14 ENS15 VBFEED VBPA VCAS VDD VSSP pa_cell
@@ -66,7 +100,7 @@ xout DOUT RFOUT VDD VSSP omatch
 
 * cascode gates
 * The drawn cascode gates carry about 36 mA rms of displacement current at ff_cold, so VCAS is
-* a low-impedance node of its own: 5 ohm from VDD and 20 pF straight to the power cell's
+* a low-impedance node of its own: 5 ohm from VDD and 80 pF straight to the power cell's
 * ground. A series damping resistor there left 0.1 V of RF on the gates and cost 2 dB of P1dB.
 XRCAS VDD VCAS sky130_fd_pr__res_generic_po w=10 l=1
 XCCAS VCAS VSSP sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=16

@@ -84,8 +84,8 @@ def test_segment_devices_reads_every_segment_in_order():
 def test_unit_uses_the_segment_device_line():
     device = fmax.segment_devices(core_netlist())[0]
     assert fmax.unit_circuit(device) == [
-        "xgp gin p gate_path", "xdt d dout drain_tap", "xst s 0 source_tap",
-        "XMN1 d p s 0 sky130_fd_pr__nfet_01v8 " + DEVICE_PARAMETERS]
+        "xgp gin w gate_pad", "xgf w p gate_fingers", "xdt d dout drain_tap",
+        "xst s 0 source_tap", "XMN1 d p s 0 sky130_fd_pr__nfet_01v8 " + DEVICE_PARAMETERS]
 
 
 def extracted_netlist(swap=()):
@@ -108,8 +108,8 @@ def test_segment_devices_group_the_fingers_of_each_segment():
     assert [(name, drain_first) for name, drain_first, _ in devices[6]] == \
         [("X7_0", True), ("X7_1", False)]
     assert fmax.unit_circuit(devices[0]) == [
-        "xgp gin p gate_path", "xdt d dout drain_tap", "xst s 0 source_tap",
-        "X1_0 d p s 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15",
+        "xgp gin w gate_pad", "xgf w p gate_fingers", "xdt d dout drain_tap",
+        "xst s 0 source_tap", "X1_0 d p s 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15",
         "X1_1 s p d 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15"]
 
 
@@ -265,10 +265,12 @@ def test_measure_bias_fails_when_the_device_is_off(tmp_path):
 
 def test_array_joins_every_tap_to_the_ports():
     circuit = [line for line in fmax.array_circuit() if line and not line.startswith("*")]
-    paths = {line.split()[1]: line.split()[2] for line in circuit if line.startswith("xgp")}
-    assert paths == {f"g{k}": f"p{k}" for k in range(1, 17)}
+    pads = {line.split()[1]: line.split()[2] for line in circuit if line.startswith("xgp")}
+    fingers = {line.split()[1]: line.split()[2] for line in circuit if line.startswith("xgf")}
+    assert pads == {f"g{k}": f"p{k}" for k in range(1, 17)}
+    assert fingers == {f"p{k}": f"f{k}" for k in range(1, 17)}
 
-    for root, kinds, prefix, count in (("gin", ("gate_",), "p", 33),
+    for root, kinds, prefix, count in (("gin", ("gate_",), "f", 49),
                                        ("dout", ("drain_",), "d", 33),
                                        ("0", ("return_", "source_"), "s", 33)):
         edges = [line.split()[1:3] for line in circuit if line.split()[-1].startswith(kinds)]
@@ -283,10 +285,27 @@ def test_array_joins_every_tap_to_the_ports():
                         frontier.append(there)
         assert {f"{prefix}{k}" for k in range(1, 17)} <= reached
 
-    assert circuit[-1].split()[-1] == "pa_core_cs"
-    assert " ".join(circuit[-3:]).split()[1:-1] == (
+    assert circuit[-1].split()[-1] == "pa_core_cs_split"
+    assert " ".join(circuit[-4:]).split()[1:-1] == (
         [f"p{k}" for k in range(1, 17)] + ["+"] + [f"d{k}" for k in range(1, 17)] + ["+"]
-        + [f"s{k}" for k in range(1, 17)] + ["0"])
+        + [f"s{k}" for k in range(1, 17)] + ["0", "+"] + [f"f{k}" for k in range(1, 17)])
+
+
+def test_split_gates_moves_only_the_segment_gates():
+    text = extracted_netlist() .replace(".ends pa_core_cs", "C1 G3 VSUB 1f\n.ends pa_core_cs")
+    split = fmax.split_gates(text)
+    lines = split.splitlines()
+    assert lines[0].split()[-16:] == [f"F{k}" for k in range(1, 17)]
+    assert lines[0].split()[1] == "pa_core_cs_split"
+    assert "X3_0 D3 f3 S3 VSUB sky130_fd_pr__nfet_01v8 w=4 l=0.15" in lines
+    assert "X3_1 S3 f3 D3 VSUB sky130_fd_pr__nfet_01v8 w=4 l=0.15" in lines
+    assert "C1 G3 VSUB 1f" in lines
+    assert not any(" G3 " in line and line.startswith("X") for line in lines)
+
+
+def test_split_gates_fails_without_the_cell():
+    with pytest.raises(NetlistError):
+        fmax.split_gates(extracted_netlist().replace("pa_core_cs", "pa_core"))
 
 
 def test_check_log_passes_warnings_and_fails_errors():
