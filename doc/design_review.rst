@@ -8,7 +8,11 @@ circuit's netlists and raw files. B1 to B5 were found by one reviewer who was gi
 specification, the plan and the change that made the segment gate bias a designed quantity, and
 who worked cases through it at the corners. M1 to M4 were found by the envelope model's bench
 and the recorded runs of the datasheet (``make model-record``, ``make stress-record``,
-``make abs-max``). Each fault is given with its failing case, its
+``make abs-max``). G1 to G4 were found by a review of the signed-off circuit that ran the
+power cell with its drawn return and contacts and the benches with a package, and V1 to V8 by
+one reviewer who was given the specification, the plan and the change that drew the switches
+into the power cell, modelled its return and contacts and split the die's supplies. Each fault
+is given with its failing case, its
 severity, the fix and what covers it. Results come from the run
 ``signoff run signoff/squall.toml`` on commit d131270, made the way ``.ci/run`` makes it, with
 the power cell extracted (capacitance only) and every other block as its schematic, unless a row
@@ -230,3 +234,91 @@ circuits it keeps.
        targets the model ends on the same code as the transistors at four corners, and one code
        higher at tt, where the target lies within 0.13 dB of the model's step. Listed
        (output_harmonics, detector_trip_spread).
+   * - G1
+     - high
+     - The drawn power cell's VSS was a 1.4 um met2 bus with one pin, 4.2 times over the LEF's
+       average limit at ff_cold and -9 dBm drive, and neither it nor the gate contacts (about
+       84 ohm a segment) were in any bench. With both as resistors P1dB at ss_hot fell to
+       8.01 dBm.
+     - Each segment's source rises through its own via stack to a 7 um met5 strap pinned at both
+       ends; every gate finger is contacted at both ends (19.6 ohm a gate path at tt); the strap,
+       the via stacks, the drain pads and the gate paths are modelled in ``design/lines.py`` from
+       the drawing, with the kit's corner-dependent cut resistances.
+     - current_density row (own, at most 1): 0.65 at ff_cold (worst a segment's drain via1
+       array), 0.50 at tt (``signoff sim signoff/squall.toml current_density``). P1dB at ss_hot
+       8.53 dBm on the modelled return and contacts.
+   * - G2
+     - medium
+     - The spread row held every gate at 0.55 V with ideal VSS, so it compared equal capacitances.
+     - segment_spread now takes each segment's fundamental drain current in the whole circuit at
+       the top code and the nominal drive, gates at VBPA, sources on the drawn return
+       (``squall.toml``); pa_core.toml keeps a small-signal spread on the drawn return.
+     - segment_spread: 0.10 % at tt to 0.41 % at ss_hot (at most 2 %), ``signoff sim
+       signoff/squall.toml core_spread``. segment_spread_ac in ``signoff run signoff/pa_core.toml``.
+   * - G3
+     - high
+     - The switches were not drawn and held about 8,300 um^2 of MIM, more than the core, so they
+       could not sit where the feed model put them, and their wiring to the gates was an estimate.
+     - ``seg_sw`` is drawn as a 7.95 by 49.35 um column under each segment with 192 um^2 of MIM
+       (enable filters are thick-oxide MOS capacitors); the power cell's drawing places the 16
+       columns between the gate feed and the segments; the fmax bench puts the extracted gate
+       wiring ahead of the poly contacts and fingers, where the drawing has it.
+     - ``signoff run signoff/seg_sw.toml``: DRC, LVS and tap_cap_balance (0.35 % at tt, at most
+       2.38 %) pass. fmax ratio 0.930 (0.845 with the wiring capacitance behind the whole gate
+       path). The assembly as one cell is not judged by DRC or LVS (pending pa_feed_assembly).
+   * - G4
+     - high
+     - With 1 nH in VDD the amplifier oscillated; every bench had an ideal supply and ground.
+     - 80 pF on die from VDD to the power cell's return, separate VSSP and VSSD returns, the
+       driver, the bias and the buffers on filtered supplies, VCAS on its own node (5 ohm, 80 pF).
+       A package model is written (``benches/package.spice``).
+     - Not closed: with the package, P1dB at ss_hot was about 7.1 dBm, mu 0.97 at ff_cold and
+       stress 1.994 V at ff_cold, so the benches do not yet use it (pending package_in_benches).
+   * - V1
+     - high
+     - The first enable filter (about 55 kohm and 0.4 pF, 22 ns) held each trial's output past
+       its strobe: code_step 117 ns at ss_hot and 111 ns at ss_cold against 90 ns.
+     - Two sections of about 1.8 kohm and 0.4 pF, which keep the buffers' ripple under 0.1 mV.
+     - code_step at ss_hot 90.05 ns, still over by 0.05 ns (pending trial_settling); strobe error
+       -0.13 dB. enable_ripple 0.091 mV at tt.
+   * - V2
+     - high
+     - The assembly of switches, feeds and return strap is never checked by DRC or LVS, has no
+       top-level pins for the enables and supplies, and the switch cell places its output at a
+       fixed offset rather than the geometry file's.
+     - The power cell's script checks that the switch cell is exactly the pitch by
+       switch_height. The rest is open.
+     - pending pa_feed_assembly.
+   * - V3
+     - high
+     - The split returns, decoupling and VCAS node are never judged against bond wires.
+     - None yet.
+     - pending package_in_benches.
+   * - V4
+     - low
+     - The spread row's description named a packaged circuit that the deck does not have.
+     - Description corrected when the row moved to ``squall.toml``.
+     - ``signoff/squall.toml``.
+   * - V5
+     - low
+     - Each feed and strap section carries its own partial self-inductance only, so the line's
+       inductance from centre to end is 2.4 to 2.8 times below that of one bar of the same length.
+     - Not mended; at 2.4 GHz the return's 19 pH is 0.3 ohm against the segments' own impedance.
+     - None (noted).
+   * - V6
+     - low
+     - current_density shares a via array's current evenly, while an inner source diffusion's
+       cuts carry 1.2 times the average.
+     - Not mended; the worst ratio (0.65) stays below 1 with that factor.
+     - None (noted).
+   * - V7
+     - low
+     - The source and drain tap models leave out the diffusion contacts, straps and columns,
+       about 0.5 ohm on the source side and 1 ohm on the drain side.
+     - Not mended.
+     - None (noted).
+   * - V8
+     - low
+     - A comment gave VCAS 20 pF where the device is 80 pF.
+     - Corrected.
+     - ``design/squall_analog.spice``.

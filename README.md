@@ -21,51 +21,42 @@ RFIN -> drv -> gate feed -> 16 x (seg_sw -> CS segment + cascode) -> drain feed 
 
 ## Results
 
-Every figure below is from the run `signoff run signoff/squall.toml` on commit d131270, made the
-way `.ci/run` makes it, at the corners of the specification. In that run the power cell
-(`pa_core`, and `pa_core_cs` for fmax) is its extracted layout (capacitance only) and every other
-block is its schematic. The full table, with the values of every corner, is left in
-`build/signoff/squall/spec/table.md` by each run, and `doc/datasheet.md` gives every corner.
+Every figure below is from the sign-off run of `.ci/run` on a clean clone of commit d0a146f, at
+the corners of the specification, unless a row names another run. In that run the power cell
+(`pa_core`, and `pa_core_cs` for fmax) and its gate switches (`seg_sw`) are their extracted
+layouts (capacitance only), the feeds, the return strap and each segment's gate, source and
+drain paths are modelled from the drawing, and every other block is its schematic. The benches
+join the die's two returns at one ideal ground and feed VDD from an ideal source; the package
+model is not yet in them (see the pending list). `doc/datasheet.md` gives the design.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| P1dB at the top code (pa_comp) | >= 8 dBm | 13.3 dBm | 9.5 dBm at ss_hot | met |
-| Small-signal gain (rf_sp) | >= 12 dB | 23.4 dB | 16.7 dB at ss_hot | met |
-| Drain efficiency at P1dB (pa_comp) | >= 20 % | 53.9 % | 37.3 % at ss_hot | met |
-| Peak Vds of every nfet_01v8 (pa_comp) | <= 1.98 V | 1.80 V | 1.98 V at ff_hot and ff_cold | met |
-| Peak Vgd of every nfet_01v8 (pa_comp) | <= 1.98 V | 1.80 V | 1.98 V at ff_hot and ff_cold | met |
-| fmax of the array over one unit (fmax) | >= 0.85 | 0.909 | tt only | met |
-| Trim error after the search (whole) | <= 2 dB | 0.01 dB | 1.09 dB at ff_cold | met |
-| Main function at tt (whole) | <= 2 dB | 0.01 dB | tt only | met |
-| Trim error with mismatch, 8 samples (whole) | <= 2 dB | 1.62 dB worst sample | tt only | met |
-| Supply power at P1dB (pa_comp) | <= 80 mW | 62.9 mW | tt only | met |
+| P1dB at the top code (pa_comp) | >= 8 dBm | 12.9 dBm | 8.5 dBm at ss_hot | met |
+| Small-signal gain (rf_sp) | >= 12 dB | 22.3 dB | 15.3 dB at ss_hot | met |
+| Drain efficiency at P1dB (pa_comp) | >= 20 % | 52.5 % | 33.9 % at ss_hot | met |
+| Peak Vds and Vgd of every nfet_01v8 (pa_comp) | <= 1.98 V | 1.80 V | 1.98 V at ff_hot and ff_cold | met |
+| fmax of the array over one unit (fmax) | >= 0.85 | 0.930 | tt only | met |
+| Trim error after the search (whole) | <= 2 dB | 0.56 dB | 1.52 dB at ff_cold | met |
+| Trim error with mismatch, 8 samples (whole) | <= 2 dB | 0.09 dB in samples 1 and 3 | six samples stop early | pending |
+| Supply power at P1dB (pa_comp) | <= 80 mW | 60.5 mW | tt only | met |
 | Stability mu, 0.1 to 20 GHz (rf_sp) | >= 1 | 1.0014 | 1.0011 at ss_hot and ss_cold | met |
-| S11, stretch (rf_sp) | <= -10 dB | -14.1 dB | -12.6 dB at ff_hot | met |
-| Trim error over the top 6 dB, model (model) | <= 2 dB | 1.10 dB | 1.42 dB at ff_hot | met |
-| Model P1dB against the transistors' (model) | <= 0.5 dB | 0.17 dB | tt only | met |
-| Failed checks of the logic's bench around the model (logic) | 0 | 0 of 134 checks | tt only | met |
-| Unknown output bits after reset (logic) | 0 | 0 | tt only | met |
-| Detailed-route violations, stock OpenROAD flow (flow) | 0 | 0 | tt only | met |
-| Setup and hold slack, slow corner, 5 % derate (flow) | >= 0 | 9.66 and 0.43 ns | tt only | met |
-| Setup and hold slack, fast corner, 5 % derate (flow) | >= 0 | 11.12 and 0.19 ns | tt only | met |
-| CMP 1 dB above and below the trip (detcmp, own rows) | 1 and 0 | 1 and 0 | every corner | met |
-| Ripple on the enable buffers at P1dB (pa_comp, own row) | <= 0.1 mV | 0.036 mV | 0.036 mV at tt | met |
-| Settling after the worst code step (code_step, own row) | <= 90 ns | 41.5 ns | 69.3 ns at ss_hot | met |
+| S11, stretch (rf_sp) | <= -10 dB | -14.0 dB | -12.5 dB at ff_hot | met |
+| Ripple on the enable buffers at P1dB (pa_comp, own row) | <= 0.1 mV | 0.091 mV | 0.091 mV at tt | met |
+| Current density of the drawn conductors (current_density, own row) | <= 1 | 0.50 | 0.65 at ff_cold | met |
+| Segment spread at the operating point (core_spread, own row) | <= 2 % | 0.10 % | 0.41 % at ss_hot | met |
+| Settling after the worst code step (code_step, own row) | <= 90 ns | 53.6 ns | 90.05 ns at ss_hot | pending |
 
-The model's figures are from pa_env, fitted at each corner to transistor runs of the same
-netlists. The stress peaks at 1.8 and 1.98 V are the enable buffers, which hold rail nodes by
-construction, and the figures are printed to 1 mV. Unrounded, the peak is 1.980015 V at ff_hot
-and 1.980010 V at ff_cold, and the project's own row on the ripple at the buffers' outputs
-bounds what the rounding could hide. Over the RF path alone (driver, switches and power cell) the
-peaks are 0.90 V (Vds) and 1.62 V (Vgd) at tt, and at most 1.15 V and 1.78 V at the ff corners.
-During a search at ff the RF path keeps 94 mV of margin, but the comparator and the kit buffers
-pass 1.98 V by up to 155 mV at logic edges (`doc/records/whole_stress.md`), which is listed.
-`signoff run signoff/pa_core.toml` judges the drawn power cell alone (DRC, LVS, extraction, the
-spread of its 16 segments, a planted layout fault) and gives SIGNOFF PASS. Three more faults
-are planted in `signoff/squall.toml`: the detector's outputs exchanged (caught by detcmp), the
-detector's divider capacitor at the wrong size (caught by the model's trim error) and the
-comparator's polarity inverted in the search logic (caught by the logic's bench). Everything not
-met or not built is listed in `signoff/pending`, which CI prints.
+The stress peaks at 1.8 and 1.98 V are the enable buffers, which hold rail nodes by
+construction; unrounded, the peak is 1.980032 V at ff_cold, and the ripple row bounds what the
+rounding could hide. Over the RF path alone the peaks are 0.91 V (Vds) and 1.65 V (Vgd) at tt,
+and at most 1.17 V and 1.81 V at the ff corners. The current density, segment spread and
+settling figures of this table come from `signoff sim signoff/squall.toml BENCH` runs of the same
+circuit. The model, logic and flow rows and the faults are judged in the same sign-off run.
+`signoff run signoff/pa_core.toml` (the drawn power cell alone: DRC, LVS, extraction, the
+small-signal spread of its 16 segments on the drawn return, a planted layout fault) and
+`signoff run signoff/seg_sw.toml` (the drawn switch: DRC, LVS and its tap-capacitance balance)
+give SIGNOFF PASS. Everything not met or not built is listed in `signoff/pending`, which CI
+prints.
 
 ## Tools
 
@@ -87,7 +78,7 @@ make test    # the tests of the measurement code, the logic testbenches and the 
 
 `make sim` prints `top_dbm`, `target_dbm`, `code`, `pout_dbm` and `err_db`. Other targets are
 `make netlists` (xschem netlists into `build/netlist`), `make logic` (Icarus images into
-`build/logic`), `make layout` (the power cell's GDS and its extraction into `build/layout`),
+`build/logic`), `make layout` (the gate switch's and the power cell's GDS and their extraction into `build/layout`),
 `make layout-png` (redraws `doc/layout.png`), `make lines` (rewrites `design/lines.spice` from
 `design/lines.py` and an extraction of the drawn feed metal),
 `make fmax-sweep` and `make review-runs` (the recorded runs of the design review), `make crossings`,
@@ -112,7 +103,7 @@ from the tt runs of the latest `signoff run`; `PLOTS_RUN` points it at another r
 | `model/` | `pa_env.va`, the Verilog-A envelope model of gain, compression and detector |
 | `benches/` | ngspice decks and their Python measurement (`squall_meas`), and the configurations of the recorded runs (`records.toml`, `crossings.toml`) |
 | `tests/` | tests of the measurement code and the logic, with `cases/` and the planted faults in `faults/` |
-| `signoff/` | the configurations (`squall.toml` for every row, `pa_core.toml` for the drawn power cell), the locked limits and `pending` |
+| `signoff/` | the configurations (`squall.toml` for every row, `pa_core.toml` for the drawn power cell, `seg_sw.toml` for the drawn gate switch), the locked limits and `pending` |
 | `doc/` | datasheet, design review table, failure notes, plots, the layout picture and the records of the runs kept outside CI (`records/`) |
 
 ## Speed

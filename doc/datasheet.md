@@ -4,7 +4,11 @@ squall-drive amplifies a 2.4 GHz input from a 50 ohm source into a 50 ohm load, 
 own output power at start-up by switching 1 to 16 equal segments of its power cell. A
 successive-approximation search compares the output with a target that is set at a pin.
 
-Unless a figure names another run, it comes from the run `signoff run signoff/squall.toml` on
+The Design and Layout sections describe the drawn power cell with its gate switches, modelled
+return and contacts and the die's split supplies; the README gives this revision's figures at
+every corner (the sign-off run of `.ci/run` on commit d0a146f). The figures of the other
+sections were taken before the switches were drawn and are kept until they are rerun. Unless a
+figure names another run, it comes from the run `signoff run signoff/squall.toml` on
 commit d131270, made the way `.ci/run` makes it, at the corner given. In that run the power
 cell (`pa_core`, and `pa_core_cs` for fmax) is its extracted layout (capacitance only) and every
 other block is its schematic. Figures marked as the model's come from the envelope model
@@ -31,21 +35,40 @@ other block is its schematic. Figures marked as the model's come from the envelo
 ## Design
 
 The driver is a 70 um nfet_01v8 common-source stage at 4.2 mA (60 uA/um) under a g5v0d10v5
-cascode, with a 4.7 nH drain inductor that resonates the gate feed. The power cell is 16 equal
-segments, each a 40 um nfet_01v8 under a 128 um g5v0d10v5 cascode, joined by centre-fed gate
-(met3) and drain (met4) feed lines whose R and L follow the drawing and whose C comes from its
-extraction. The output network is a 2.4 nH choke, a 5 pF DC block and a low-pass L-section that
-presents about 38 ohm at the cascode drains.
+cascode, with a 3.9 nH drain inductor that resonates the gate feed and the switches' input
+capacitance. The power cell is 16 equal segments, each a 40 um nfet_01v8 under a 128 um
+g5v0d10v5 cascode, joined by centre-fed gate (met3) and drain (met4) feed lines. Each segment's
+source rises through its own via stack to a 7 um met5 return strap with a pin at each end of the
+row. The feeds, the return strap and each segment's gate, source and drain paths are modelled
+from the drawing: R from the drawn squares and the kit's sheet and cut resistances, L from the
+drawn widths and lengths, and C from a capacitance-only extraction. Each gate finger is
+contacted at both ends, so a segment's gate path is about 19.6 ohm at tt (pad vias, met1 spine,
+26 poly contacts and the fingers), where the first drawing gave about 127 ohm. The output
+network is a 2.4 nH choke, a 5 pF DC block and a low-pass L-section that presents about 38 ohm
+at the cascode drains.
 
-Each segment's gate is fed from the gate feed through its `seg_sw`: a series nfet_01v8 switch
-whose gate follows its channel through 56 kohm, a 0.39 pF coupling MIM, and a 5.7 kohm bias
-resistor from VBPA. The bias reaches the segment through a 4 um low-vt pass (L 0.35 um) that is
-on while the segment is enabled, and a 0.2 pF MIM on the pass keeps the RF off it, so the gate's
-DC stays at VBPA under drive. VBPA comes from a 128 um replica of the segment device at 1 mA
-(7.8 uA/um), which biases the segments deep in class AB. Their gain then rises with drive until
-the drain reaches its knee, so P1dB is set by the load line. The gate feed sits at VBFEED (about
-0.33 V, 1 mA into 330 ohm) through 1 kohm. An off segment's gate is held at VSS, and a dummy MIM
-replaces its load on the feed.
+Each segment's gate is fed from the gate feed through its `seg_sw`, drawn as a 7.95 by 49.35 um
+column under the segment: a series nfet_01v8 switch whose gate follows its channel through
+60 kohm, a 0.4 pF met4-met5 coupling MIM, and a 9.4 kohm bias resistor from VBPA through a
+4 um low-vt pass (L 0.35 um) that is on while the segment is enabled. An off segment's gate is
+held at VSS, and a native nfet_03v3_nvt capacitor whose channel is switched to VSS takes its
+place on the feed, so the tap presents the same capacitance on and off within 2.4 % on the
+extracted switch. The enable filters are thick-oxide MOS capacitors, so one switch holds 192
+um^2 of MIM. VBPA comes from a 128 um replica of the segment device at 1 mA (7.8 uA/um), which
+biases the segments deep in class AB. Their gain then rises with drive until the drain reaches
+its knee, so P1dB is set by the load line. The gate feed sits at VBFEED (about 0.33 V, 1 mA
+into 330 ohm) through 1 kohm.
+
+The die has two returns: VSSP for the power cell and the output network, VSSD for the driver's
+stage, the bias, the detector, the comparator and the buffers. VDD is decoupled on die (80 pF
+to VSSP), the driver's supply through 5 ohm with 40 pF, the bias, detector and comparator
+through 19 ohm with 40 pF, and the enable buffers through 10 kohm with 40 pF. The cascode gates
+sit on VCAS, fed from VDD through 5 ohm with 80 pF to VSSP, because the drawn cascode gates
+carry about 36 mA rms of displacement current at ff_cold. Each enable reaches its switch
+through two sections of about 1.8 kohm and 0.4 pF, so the RF that the drawn switch couples
+onto its enable pin closes on die. The benches join VSSP and VSSD at one ideal ground and feed
+VDD from an ideal source. A package model with bond wires, pad capacitance and clamp diodes is
+kept in `benches/package.spice` and is not yet in the benches (see the pending list).
 
 The detector taps RFOUT through a MIM divider (k_tap = 0.3265 at tt) onto a pair of 4.5/3 um
 nfets whose gates are biased at the midpoint of TGT and TGTREF. A replica pair with its gates at
@@ -254,9 +277,15 @@ Vgd.
 
 The row holds a dummy, 16 segments at a 7.95 um pitch and a dummy, every segment in the same
 orientation and surroundings. The cascode is folded into four rows of eight fingers above the
-common-source device. The gate feed (met3, 10 um) runs below the row and the drain feed (met4,
-16 um) above it, each centre fed. `signoff run signoff/pa_core.toml` passes DRC, LVS and the
-spread of the 16 segments' drain currents (0.15 %, at most 2 %).
+common-source device. Under the row stand the 16 `seg_sw` columns, each in its segment's pitch,
+and under them the gate feed (met3, 10 um). The drain feed (met4, 16 um) runs above the row, the
+VCAS strap (met4, 4 um) across it, and the return strap (met5, 7 um) over the common-source
+devices, each feed centre fed and each strap pinned at both ends. `signoff run
+signoff/pa_core.toml` passes DRC and LVS of `pa_core` and `pa_core_cs` and the small-signal
+spread of the 16 segments' drain currents on the drawn return, and `signoff run
+signoff/seg_sw.toml` passes DRC and LVS of `seg_sw` and its tap-capacitance balance. The
+assembly of switches, segments, feeds and straps is drawn but not judged as one cell by DRC or
+LVS (pending).
 
 ## Curves
 

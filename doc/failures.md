@@ -325,3 +325,21 @@ return's 0.2 nH degenerates the power cell by about 2 dB. pa_comp's transient al
 the RFIN pad once its clamp diodes were given `rs_int=0`; with the kit's default series
 resistance it runs. The package is kept out of the judging benches until the return inductance,
 the drive level and the damping are designed for it (pending).
+
+## fmax ratio with the gate wiring behind the whole gate path
+
+With every finger contacted at both ends the gate path fell from about 127 to 19.6 ohm, and the
+unit cell's fmax rose from 46.0 to 68.5 GHz at tt. The extraction joins the gate's metal and
+poly into one net, so the array's 5.4 fF a segment of gate wiring sat behind the whole gate
+path, and the ratio read 0.845. The fmax bench now puts the contacts and poly fingers between
+the extracted gate net and the devices, as in the drawing, where that metal lies ahead of them,
+and reads 0.930. Taking out the return strap or putting pins at its centre moved the ratio by
+less than 0.002.
+
+## Trial settling at ss_hot
+
+With the drawn power cell the output after the code step from 0 to 8 starts to move about 20 ns
+after the code and then follows a bias tail, and it comes within 0.2 dB of its level 90.05 ns
+after the code at ss_hot, against the 90 ns row (strobe error -0.13 dB). The first enable filter
+took it to 117 ns; two short sections took it back to 90.05 ns; VCAS tied to VDD gave 90.14 ns.
+The rest is not yet traced to a part, and the row is pending.
