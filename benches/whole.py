@@ -30,7 +30,12 @@ START_RISE = 6e-9
 # the first clock edge after START_RISE samples it, and done follows 16 clocks later
 START_EDGE = 10e-9
 DONE_EXPECTED = START_EDGE + 16 * CLOCK
-SETTLE = 40e-9
+# The last bit can change the code at done, so the output is read a trial's settling time
+# (the 90 ns row of code_step) and more after done. 40 ns left the output still moving by
+# 0.28 dB at ss_cold when it was read.
+SETTLE = 100e-9
+# the last two windows must agree within this, or the output was read before it settled
+FINAL_AGREE_DB = 0.1
 WINDOW = 36 / F0
 
 # the top run starts from the operating point with every enable high, so only the RF
@@ -193,6 +198,9 @@ def main():
         code = read_code(plot, plot[plot.scale][-1], vdd)
         pout = output_dbm(plot)
         drift = pout - output_dbm(plot, 1)
+        if abs(drift) > FINAL_AGREE_DB:
+            raise MeasurementError(f"the output moved {drift:.3f} dB between its last two windows "
+                                   "after done, so it had not settled")
         # TGT carries RF ripple from the detector's bias resistors, so it is averaged over
         # whole RF cycles before done rather than sampled
         pin_tgt = average(plot[plot.scale], plot["v(tgt)"], done - WINDOW, done)

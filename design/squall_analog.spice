@@ -6,27 +6,29 @@
 xbias IREF VBDRV VBFEED VBPA VDDA VSSD bias
 xdrv RFIN GIN VBDRV VDDR VSSD drv
 
-* enable buffers; each drives only the static thick-oxide gates of one seg_sw
-xbuf_en0 EN0 VSSD VSSD VDDE VDDE ENB0 sky130_fd_sc_hd__buf_2
-xbuf_en1 EN1 VSSD VSSD VDDE VDDE ENB1 sky130_fd_sc_hd__buf_2
-xbuf_en2 EN2 VSSD VSSD VDDE VDDE ENB2 sky130_fd_sc_hd__buf_2
-xbuf_en3 EN3 VSSD VSSD VDDE VDDE ENB3 sky130_fd_sc_hd__buf_2
-xbuf_en4 EN4 VSSD VSSD VDDE VDDE ENB4 sky130_fd_sc_hd__buf_2
-xbuf_en5 EN5 VSSD VSSD VDDE VDDE ENB5 sky130_fd_sc_hd__buf_2
-xbuf_en6 EN6 VSSD VSSD VDDE VDDE ENB6 sky130_fd_sc_hd__buf_2
-xbuf_en7 EN7 VSSD VSSD VDDE VDDE ENB7 sky130_fd_sc_hd__buf_2
-xbuf_en8 EN8 VSSD VSSD VDDE VDDE ENB8 sky130_fd_sc_hd__buf_2
-xbuf_en9 EN9 VSSD VSSD VDDE VDDE ENB9 sky130_fd_sc_hd__buf_2
-xbuf_en10 EN10 VSSD VSSD VDDE VDDE ENB10 sky130_fd_sc_hd__buf_2
-xbuf_en11 EN11 VSSD VSSD VDDE VDDE ENB11 sky130_fd_sc_hd__buf_2
-xbuf_en12 EN12 VSSD VSSD VDDE VDDE ENB12 sky130_fd_sc_hd__buf_2
-xbuf_en13 EN13 VSSD VSSD VDDE VDDE ENB13 sky130_fd_sc_hd__buf_2
-xbuf_en14 EN14 VSSD VSSD VDDE VDDE ENB14 sky130_fd_sc_hd__buf_2
-xbuf_en15 EN15 VSSD VSSD VDDE VDDE ENB15 sky130_fd_sc_hd__buf_2
+* enable buffers; each drives one enable filter (two sections of 2.2 kohm and 0.4 pF at tt) and the
+* static thick-oxide gates of one seg_sw. buf_8 rather than buf_2: the buf_2's pull-up is about
+* 2.5 kohm at ss_hot, as much as a filter section, and the trial settled 4.7 ns later with it.
+xbuf_en0 EN0 VSSD VSSD VDDE VDDE ENB0 sky130_fd_sc_hd__buf_8
+xbuf_en1 EN1 VSSD VSSD VDDE VDDE ENB1 sky130_fd_sc_hd__buf_8
+xbuf_en2 EN2 VSSD VSSD VDDE VDDE ENB2 sky130_fd_sc_hd__buf_8
+xbuf_en3 EN3 VSSD VSSD VDDE VDDE ENB3 sky130_fd_sc_hd__buf_8
+xbuf_en4 EN4 VSSD VSSD VDDE VDDE ENB4 sky130_fd_sc_hd__buf_8
+xbuf_en5 EN5 VSSD VSSD VDDE VDDE ENB5 sky130_fd_sc_hd__buf_8
+xbuf_en6 EN6 VSSD VSSD VDDE VDDE ENB6 sky130_fd_sc_hd__buf_8
+xbuf_en7 EN7 VSSD VSSD VDDE VDDE ENB7 sky130_fd_sc_hd__buf_8
+xbuf_en8 EN8 VSSD VSSD VDDE VDDE ENB8 sky130_fd_sc_hd__buf_8
+xbuf_en9 EN9 VSSD VSSD VDDE VDDE ENB9 sky130_fd_sc_hd__buf_8
+xbuf_en10 EN10 VSSD VSSD VDDE VDDE ENB10 sky130_fd_sc_hd__buf_8
+xbuf_en11 EN11 VSSD VSSD VDDE VDDE ENB11 sky130_fd_sc_hd__buf_8
+xbuf_en12 EN12 VSSD VSSD VDDE VDDE ENB12 sky130_fd_sc_hd__buf_8
+xbuf_en13 EN13 VSSD VSSD VDDE VDDE ENB13 sky130_fd_sc_hd__buf_8
+xbuf_en14 EN14 VSSD VSSD VDDE VDDE ENB14 sky130_fd_sc_hd__buf_8
+xbuf_en15 EN15 VSSD VSSD VDDE VDDE ENB15 sky130_fd_sc_hd__buf_8
 
 * enable filters
 * The drawn switch couples about 1 fF of its output onto its enable pin. Each enable
-* reaches its switch through two sections of about 2.8 kohm and 0.4 pF, so the coupled RF
+* reaches its switch through two sections of about 2.2 kohm (tt) and 0.4 pF, so the coupled RF
 * closes on die and the buffers' outputs, which sit at a rail, stay quiet, while the
 * enable still settles within a few ns of the code. One section of the same attenuation
 * would take about 20 ns and hold the trial's output past its strobe.
@@ -119,8 +121,11 @@ XCDR VDDR VSSP sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=8
 XRDA VDD VDDA sky130_fd_pr__res_generic_po w=10 l=4
 * 40 pF to their own ground
 XCDA VDDA VSSD sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=8
-* 10 kohm, the static enable buffers draw only leakage
-XRDE VDD VDDE VSSD sky130_fd_pr__res_high_po w=0.35 l=9
+* about 110 ohm: the buffers draw only leakage when static, but a code edge charges up to
+* eight enable filters (8 x 0.8 pF) from this node at once; 10 kohm here let VDDE sag by
+* 0.2 V and recover over 400 ns, so the enables rose late and low. 110 ohm x 40 pF is 4.6 ns,
+* and still 35 dB below VDD at 2.4 GHz.
+XRDE VDD VDDE sky130_fd_pr__res_generic_po w=2 l=4
 * 40 pF to their own ground
 XCDE VDDE VSSD sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=8
 

@@ -11,7 +11,8 @@ and the recorded runs of the datasheet (``make model-record``, ``make stress-rec
 ``make abs-max``). G1 to G4 were found by a review of the signed-off circuit that ran the
 power cell with its drawn return and contacts and the benches with a package, and V1 to V8 by
 one reviewer who was given the specification, the plan and the change that drew the switches
-into the power cell, modelled its return and contacts and split the die's supplies. Each fault
+into the power cell, modelled its return and contacts and split the die's supplies. W1 to W4
+were found by reading the waveforms of the code step and of the stalled whole runs. Each fault
 is given with its failing case, its
 severity, the fix and what covers it. Results come from the run
 ``signoff run signoff/squall.toml`` on commit d131270, made the way ``.ci/run`` makes it, with
@@ -278,9 +279,10 @@ circuits it keeps.
      - high
      - The first enable filter (about 55 kohm and 0.4 pF, 22 ns) held each trial's output past
        its strobe: code_step 117 ns at ss_hot and 111 ns at ss_cold against 90 ns.
-     - Two sections of about 1.8 kohm and 0.4 pF, which keep the buffers' ripple under 0.1 mV.
-     - code_step at ss_hot 90.05 ns, still over by 0.05 ns (pending trial_settling); strobe error
-       -0.13 dB. enable_ripple 0.091 mV at tt.
+     - Two sections of about 2.2 kohm and 0.4 pF, which keep the buffers' ripple under 0.1 mV,
+       then W1 and W2.
+     - code_step at ss_hot 84.1 ns with W1 and W2 (90.05 ns before them); strobe error
+       -0.10 dB.
    * - V2
      - high
      - The assembly of switches, feeds and return strap is never checked by DRC or LVS, has no
@@ -322,3 +324,32 @@ circuits it keeps.
      - A comment gave VCAS 20 pF where the device is 80 pF.
      - Corrected.
      - ``design/squall_analog.spice``.
+   * - W1
+     - high
+     - The enable buffers' supply came through 10 kohm. A code edge charges up to eight enable
+       filters from it at once, so it sagged by 0.2 V and recovered over about 400 ns, and the
+       enables rose late and low (read in the waveforms of code_step at ss_hot).
+     - VDDE through 110 ohm (4.6 ns with its 40 pF).
+     - code_step at ss_hot, 88.8 ns with W1 alone.
+   * - W2
+     - medium
+     - The buf_2 that drives each enable filter pulls up through about 2.5 kohm at ss_hot, as
+       much as a filter section.
+     - buf_8 on each enable.
+     - code_step at ss_hot, 84.1 ns (``signoff sim signoff/squall.toml code_step --corner
+       ss_hot``).
+   * - W3
+     - high
+     - The whole bench stalled at clock edges in six of eight mismatch samples and at ss_cold in
+       one sign-off run (timestep too small at the logic's output bridge, or a crawl to the
+       time-out), so trim_err_mismatch had no figure.
+     - The logic's outputs rise and fall in 500 ps rather than 100 ps in the cosimulation
+       wrapper.
+     - trim_err_mismatch in the sign-off run.
+   * - W4
+     - medium
+     - The whole bench read the output 40 ns after done, while the last bit can change the code
+       at done; at ss_cold the last two windows differed by 0.28 dB.
+     - The bench waits 100 ns after done and fails when its last two windows differ by more than
+       0.1 dB.
+     - whole at every corner and sample.

@@ -19,9 +19,12 @@ acore [clk_d rst_n_d start_d manual_d code_in3_d code_in2_d code_in1_d code_in0_
 + delay=100p)
 
 * outputs
+* Each output rises and falls in 500 ps, about a kit flop's edge into its wire and the enable
+* buffer it drives. With 100 ps edges from these ideal sources, ngspice stalled at clock edges
+* in several mismatch samples of the whole bench; a 200 ohm series resistance did not cure it.
 aout [code3_d code2_d code1_d code0_d en15_d en14_d en13_d en12_d en11_d en10_d en9_d en8_d en7_d en6_d en5_d en4_d en3_d en2_d en1_d en0_d cmpclk_d done_d]
 + [CODE3 CODE2 CODE1 CODE0 EN15 EN14 EN13 EN12 EN11 EN10 EN9 EN8 EN7 EN6 EN5 EN4 EN3 EN2 EN1 EN0 CMPCLK DONE]
 + sar_ctrl_out
-.model sar_ctrl_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
+.model sar_ctrl_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=500p t_fall=500p)
 
 .ends

@@ -338,8 +338,31 @@ less than 0.002.
 
 ## Trial settling at ss_hot
 
-With the drawn power cell the output after the code step from 0 to 8 starts to move about 20 ns
-after the code and then follows a bias tail, and it comes within 0.2 dB of its level 90.05 ns
-after the code at ss_hot, against the 90 ns row (strobe error -0.13 dB). The first enable filter
-took it to 117 ns; two short sections took it back to 90.05 ns; VCAS tied to VDD gave 90.14 ns.
-The rest is not yet traced to a part, and the row is pending.
+With the drawn power cell the output after the code step from 0 to 8 came within 0.2 dB of its
+level 90.05 ns after the code at ss_hot, against the 90 ns row. The waveforms of that step show
+three parts. The enable buffers' supply, VDDE, was fed through 10 kohm, because the buffers draw
+only leakage when static, but a code edge charges up to eight enable filters at once, so VDDE
+sagged by 0.2 V and recovered over about 400 ns, and the enables rose late and low. The buf_2's
+pull-up (about 2.5 kohm at ss_hot) was as large as a filter section. Each switch that turns on
+swings its coupling MIM from 0 to VBPA and puts about 0.3 pC on the gate feed, which returns to
+VBFEED through its 1.1 kohm resistor over tens of ns and drags every on segment's gate with it,
+and the new segment's gate charges through the switch's 7.3 kohm. VDDE now comes through 110
+ohm and the enables are buffered by buf_8, and the step settles in 84.1 ns at ss_hot (code_step).
+A third of the feed resistor gave 70.7 ns and a third of the switch's gate resistor 71.6 ns, but
+each cost about 0.8 and 1.2 dB of P1dB at ss_hot, which has 0.5 dB to spare, so neither was kept.
+
+## Search stalled at a clock edge
+
+Six of the eight mismatch samples of the whole bench stopped at a clock edge (ngspice's timestep
+too small at the logic's output bridge), and in the clean-clone sign-off run the ss_cold corner
+did too; other samples ran on at a crawl until the bench's time-out. The logic's outputs were
+ideal sources with 100 ps edges. A 200 ohm series resistance on each output, or ngspice's
+default trtol, only moved the stall to a later edge. With 500 ps edges, about a kit flop's edge
+into its wire and buffer, the stalled sample runs to its end.
+
+## Output read before it settled
+
+The whole bench read the output 40 ns after done, but the last bit can change the code at done,
+and the output then needs a trial's settling time. At ss_cold the last two windows differed by
+0.28 dB. The bench now waits 100 ns and fails when the last two windows differ by more than
+0.1 dB.
