@@ -57,7 +57,8 @@ flow:
 .PHONY: layout layout-png
 layout:
 	@rm -f build/layout/pa_core.gds build/layout/pa_core_cs.gds build/layout/pa_feed.gds \
-		build/layout/pa_core.spice build/layout/pa_core_cs.spice build/layout/seg_sw.gds
+		build/layout/pa_core.spice build/layout/pa_core_cs.spice build/layout/pa_feed.spice \
+		build/layout/seg_sw.gds
 	LAYOUT_OUT=build/layout magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 		layout/seg_sw.tcl < /dev/null
 	@test -s build/layout/seg_sw.gds
@@ -68,6 +69,7 @@ layout:
 		layout/extract.tcl < /dev/null
 	$(PYTHON) layout/merge_fingers.py build/layout/pa_core_fingers.spice build/layout/pa_core.spice pa_core
 	$(PYTHON) layout/merge_fingers.py build/layout/pa_core_cs_fingers.spice build/layout/pa_core_cs.spice pa_core_cs
+	$(PYTHON) layout/merge_fingers.py build/layout/pa_feed_fingers.spice build/layout/pa_feed.spice pa_feed
 
 # the picture needs the klayout module, which $(PYTHON_EXE) has
 PYTHON_EXE ?= python3

@@ -263,9 +263,10 @@ circuits it keeps.
        (enable filters are thick-oxide MOS capacitors); the power cell's drawing places the 16
        columns between the gate feed and the segments; the fmax bench puts the extracted gate
        wiring ahead of the poly contacts and fingers, where the drawing has it.
-     - ``signoff run signoff/seg_sw.toml``: DRC, LVS and tap_cap_balance (0.35 % at tt, at most
-       2.38 %) pass. fmax ratio 0.930 (0.845 with the wiring capacitance behind the whole gate
-       path). The assembly as one cell is not judged by DRC or LVS (pending pa_feed_assembly).
+     - ``signoff run signoff/seg_sw.toml``: DRC, LVS and tap_cap_balance (0.31 % at tt, at most
+       2.41 %) pass. fmax ratio 0.930 (0.845 with the wiring capacitance behind the whole gate
+       path). The assembly as one cell, ``pa_feed``, passes DRC, LVS and extraction in
+       ``signoff run signoff/pa_core.toml``.
    * - G4
      - high
      - With 1 nH in VDD the amplifier oscillated; every bench had an ideal supply and ground.
@@ -287,8 +288,13 @@ circuits it keeps.
        top-level pins for the enables and supplies, and the switch cell places its output at a
        fixed offset rather than the geometry file's.
      - The power cell's script checks that the switch cell is exactly the pitch by
-       switch_height. The rest is open.
-     - pending pa_feed_assembly.
+       switch_height. ``pa_feed`` is a cell of ``signoff/pa_core.toml`` with a hand-written
+       schematic, and every port is pinned in its own top cell: the enables below the gate
+       feed, the switch rails on straps beyond both ends of the row. Adjacent switch columns'
+       MIM bottom plates were 1.15 um apart, under the 1.2 um rule, and now keep 1.25 um. The
+       switch cell still places its output at its own offset.
+     - ``signoff run signoff/pa_core.toml``: DRC, LVS and extraction of pa_feed pass. The
+       enable straps' coupling is not in the benches (pending pa_feed_enable_coupling).
    * - V3
      - high
      - The split returns, decoupling and VCAS node are never judged against bond wires.

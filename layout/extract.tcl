@@ -7,7 +7,7 @@ if {[info exists env(LAYOUT_OUT)] && $env(LAYOUT_OUT) ne ""} {
 }
 cd $out
 
-foreach cell {pa_core pa_core_cs} {
+foreach cell {pa_core pa_core_cs pa_feed} {
     gds read $cell.gds
     load $cell
     flatten ${cell}_flat

@@ -5,14 +5,15 @@ Magic extracts a drawn device as one kit device a finger. ngspice evaluates each
 which makes the whole-circuit runs about five times slower than with the schematic's
 multi-finger devices. Fingers in parallel (same model, length, finger width, gate and bulk,
 and the same two diffusion nets in either order) become one device with the total width, nf
-set to the finger count and the junction areas and perimeters summed. Capacitors are kept as
-extracted. The subcircuit takes the cell's own name.
+set to the finger count and the junction areas and perimeters summed. Capacitors, kit resistors
+and MIM capacitors are kept as extracted. The subcircuit takes the cell's own name.
 """
 import re
 import sys
 from pathlib import Path
 
 DEVICE = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__\S+)\s+(.*)$")
+PASSIVE = re.compile(r"^X\S+(\s+\S+){2,3}\s+sky130_fd_pr__(res|cap)_\S+\s")
 PARAMETER = re.compile(r"(\w+)=(\S+)")
 SCALE = {"m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "": 1.0}
 SUMMED = ("ad", "as", "pd", "ps")
@@ -46,7 +47,7 @@ def merge(text, cell):
         in_header = False
         match = DEVICE.match(line)
         if match is None:
-            if line.startswith("X"):
+            if line.startswith("X") and not PASSIVE.match(line):
                 raise MergeError(f"cannot read the device line {line!r}")
             rest.append(line)
             continue

@@ -528,6 +528,7 @@ if {$right - $left != round($pitch / 0.005) || $top - $bottom != round($switch_h
 }
 
 load pa_feed
+set port_index 0
 place pa_core 0 0
 for {set k 1} {$k <= $segments} {incr k} {
     place seg_sw [expr {$k * $pitch}] -$switch_height
@@ -535,6 +536,126 @@ for {set k 1} {$k <= $segments} {incr k} {
 place pa_gate_feed $centre $gate_line
 place pa_drain_feed $drain_centre $drain_line
 place pa_return $return_middle $return_centre
+
+# feed connectors
+set half [expr {$gate_conn_width / 2.0}]
+set bottom [expr {$gate_line - $gate_conn_length}]
+label_port GIN m3 [expr {$centre - $half}] $bottom [expr {$centre + $half}] [expr {$bottom + 1.0}]
+set half [expr {$drain_conn_width / 2.0}]
+set top [expr {$drain_line + $drain_conn_length}]
+label_port DOUT m4 [expr {$drain_centre - $half}] [expr {$top - 1.0}] [expr {$drain_centre + $half}] $top
+
+# seg_sw's EN pad and its rails, as layout/seg_sw.tcl draws them
+set en_pad {0.9 48.35 2.4 49.2}
+set switch_rails {
+    VSS {1.45 1.85} VSS {14.25 14.65} VSS {27.35 27.75} VSS {35.5 35.9} VSS {37.0 37.4}
+    VDD {30.45 30.85} VDD {33.1 33.5} VBPA {46.75 47.15}
+}
+
+# Each enable runs down its column's left boundary on metal 3, midway between the coupling MIMs'
+# bottom plates, and crosses the gate feed on metal 4 to a pin 2 um below the feed.
+set en_left -0.2
+set en_right 0.2
+set en_crossing 0.3
+set en_turn 47.5
+set en_via 2.0
+set switch_bottom [expr {-$switch_height}]
+set pin_bottom [expr {$gate_line - $gate_feed_width / 2.0 - 2.0}]
+lassign $en_pad pad_left pad_bottom
+for {set k 1} {$k <= $segments} {incr k} {
+    set x [expr {$k * $pitch}]
+    set y_turn [expr {$switch_bottom + $en_turn}]
+    set y_via [expr {$switch_bottom + $en_via}]
+    rect m3 [expr {$x + $en_left}] [expr {$y_via - 0.2}] [expr {$x + $en_right}] [expr {$y_turn + 0.4}]
+    rect m3 [expr {$x + $en_left}] $y_turn [expr {$x + $pad_left + 0.3}] [expr {$y_turn + 0.4}]
+    rect m3 [expr {$x + $pad_left}] $y_turn [expr {$x + $pad_left + 0.3}] \
+        [expr {$switch_bottom + $pad_bottom}]
+    set x_strap [expr {$x + ($en_left + $en_right) / 2.0}]
+    cuts via3 $x_strap $y_via 1 1
+    set half [expr {$en_crossing / 2.0}]
+    rect m4 [expr {$x_strap - $half}] $pin_bottom [expr {$x_strap + $half}] [expr {$y_via + 0.2}]
+    label_port EN$k m4 [expr {$x_strap - $half}] $pin_bottom [expr {$x_strap + $half}] \
+        [expr {$pin_bottom + 1.0}]
+}
+
+# grounded metal 3 lines beside each enable strap, under the bottom plates' edges, so the
+# plates' RF closes on the switches' ground rather than on the enables
+set shield_inner 0.55
+set shield_outer 0.89
+set shield_bottom 16.35
+set shield_top 47.2
+set shield_rails {27.55 35.7 37.2}
+for {set k 1} {$k <= $segments + 1} {incr k} {
+    set x [expr {$k * $pitch}]
+    foreach side {-1 1} {
+        set x1 [expr {$x + $side * $shield_inner}]
+        set x2 [expr {$x + $side * $shield_outer}]
+        rect m3 [expr {min($x1, $x2)}] [expr {$switch_bottom + $shield_bottom}] [expr {max($x1, $x2)}] \
+            [expr {$switch_bottom + $shield_top}]
+        foreach y $shield_rails {
+            cuts via2 [expr {($x1 + $x2) / 2.0}] [expr {$switch_bottom + $y}] 1 1
+        }
+    }
+}
+
+# The abutted switches' rails end at the first and last columns, and are carried on metal 2
+# to a strap beyond each end of the row, where the switches' ground rises on metal 3 to the
+# substrate bus. An off switch returns its dummy's RF current through that ground, about what
+# an on switch passes to its gate pad (0.6 mA rms with the pads' margin), so either end alone
+# carries 15 columns' 9 mA rms on five rails of 0.4 um with five via2 cuts each.
+set strap_width 2.3
+set row_left 0
+set row_right [expr {($segments + 2) * $pitch}]
+set ends [list [expr {$row_left - $strap_width}] $row_left $pitch \
+    $row_right [expr {$row_right + $strap_width}] [expr {($segments + 1) * $pitch}]]
+set strap_bottom [expr {$switch_bottom + [lindex $switch_rails 1 0]}]
+lassign $vss_bus bus_bottom bus_top
+set vss_strap {}
+foreach {left right column_edge} $ends {
+    foreach {name rail} $switch_rails {
+        lassign $rail rail_bottom rail_top
+        set y1 [expr {$switch_bottom + $rail_bottom}]
+        set y2 [expr {$switch_bottom + $rail_top}]
+        rect m2 [expr {min($left, $column_edge)}] $y1 [expr {max($right, $column_edge)}] $y2
+        if {$name eq "VSS"} {
+            cuts via2 [expr {($left + $right) / 2.0}] [expr {($y1 + $y2) / 2.0}] 5 1
+        }
+    }
+    # the left strap takes in the end dummy's shield line
+    rect m3 $left $strap_bottom [expr {$right + ($left < $row_left ? 0.3 : 0)}] $bus_top
+    rect m2 $left $bus_bottom $right $bus_top
+    cuts via2 [expr {($left + $right) / 2.0}] [expr {($bus_bottom + $bus_top) / 2.0}] 4 2
+    lappend vss_strap [list $left $strap_bottom $right [expr {$strap_bottom + 1.0}]]
+}
+
+# rail pins at both ends
+foreach name {VBPA VDD} {
+    set rail [dict get $switch_rails $name]
+    set y1 [expr {$switch_bottom + [lindex $rail 0]}]
+    set y2 [expr {$switch_bottom + [lindex $rail 1]}]
+    label_port $name m2 [lindex $ends 0] $y1 [expr {[lindex $ends 0] + 1.0}] $y2
+    rect m2 [expr {[lindex $ends 4] - 1.0}] $y1 [lindex $ends 4] $y2
+    label $name c m2
+    port make $port_index
+}
+
+# return, cascode and substrate pins at the row's ends
+set half [expr {$return_width / 2.0}]
+set y1 [expr {$return_centre - $half}]
+set y2 [expr {$return_centre + $half}]
+label_port VSS m$return_metal 0 $y1 $return_pin_length $y2
+rect m$return_metal [expr {$return_length - $return_pin_length}] $y1 $return_length $y2
+label VSS c m$return_metal
+port make $port_index
+lassign $vcas_bus y1 y2
+label_port VCAS m$vcas_metal 0 $y1 $vcas_pin_length $y2
+rect m$vcas_metal [expr {$vcas_length - $vcas_pin_length}] $y1 $vcas_length $y2
+label VCAS c m$vcas_metal
+port make $port_index
+label_port VSUB m3 {*}[lindex $vss_strap 0]
+rect m3 {*}[lindex $vss_strap 1]
+label VSUB c m3
+port make $port_index
 
 foreach cell {pa_core pa_core_cs pa_feed} {
     load $cell

@@ -27,14 +27,15 @@ set pad_half 0.3
 
 # coupling MIM between metal 4 and metal 5, so that its bottom plate A lies well above the
 # metal 2 rails
-# Unrelated metal 4 must keep 1.34 um from a capm2. The bottom plate therefore encloses the
-# capm2 by only 0.2 um at the sides, which keeps the neighbour's plate 1.35 um away, and the
+# Unrelated metal 4 must keep 1.34 um from a capm2, and abutted columns' bottom plates 1.2 um
+# from each other. The bottom plate therefore encloses the capm2 by only 0.15 um at the sides,
+# which keeps the neighbour's plate 1.4 um from the capm2 and 1.25 um from the plate, and the
 # capm2 ends 3 um below the top edge to leave room for OUT's metal 4 island.
 set mim_width 6.4
 set mim_length 30
 set mim_left 0.775
 set mim_enclosure 0.4
-set mim_side 0.2
+set mim_side 0.15
 set mim_top [expr {$height - 3.0}]
 set mim_bottom [expr {$mim_top - $mim_length}]
 

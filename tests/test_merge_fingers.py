@@ -53,6 +53,16 @@ def test_segments_with_their_own_sources_stay_apart():
     assert not any(row[3] == "S2" for row in rows if row[2] == "G1")
 
 
+def test_kit_resistors_and_mim_capacitors_are_kept():
+    text = FINGERS.replace("C0 D1 S1 1.5f\n", "C0 D1 S1 1.5f\n"
+                           "X5 D1 G2 VSUB sky130_fd_pr__res_high_po_0p35 l=7.97u\n"
+                           "X6 D2 S2 sky130_fd_pr__cap_mim_m3_2 l=30u w=6.4u\n")
+    merged = merge_fingers.merge(text, "cell")
+    assert "X5 D1 G2 VSUB sky130_fd_pr__res_high_po_0p35 l=7.97u" in merged
+    assert "X6 D2 S2 sky130_fd_pr__cap_mim_m3_2 l=30u w=6.4u" in merged
+    assert merged.index("X6 ") < merged.index(".ends")
+
+
 @pytest.mark.parametrize("text, message", [
     ("X0 D1 G1 VSS VSS sky130_fd_pr__nfet_01v8 ad=1p pd=4u as=2p ps=6u w=4u l=0.15u\n", "no .subckt"),
     (".subckt c A\n.ends\n", "no kit device"),

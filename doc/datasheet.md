@@ -281,11 +281,25 @@ common-source device. Under the row stand the 16 `seg_sw` columns, each in its s
 and under them the gate feed (met3, 10 um). The drain feed (met4, 16 um) runs above the row, the
 VCAS strap (met4, 4 um) across it, and the return strap (met5, 7 um) over the common-source
 devices, each feed centre fed and each strap pinned at both ends. `signoff run
-signoff/pa_core.toml` passes DRC and LVS of `pa_core` and `pa_core_cs` and the small-signal
-spread of the 16 segments' drain currents on the drawn return, and `signoff run
-signoff/seg_sw.toml` passes DRC and LVS of `seg_sw` and its tap-capacitance balance. The
-assembly of switches, segments, feeds and straps is drawn but not judged as one cell by DRC or
-LVS (pending).
+signoff/pa_core.toml` passes DRC and LVS of `pa_core`, `pa_core_cs` and the whole assembly
+`pa_feed`, and the small-signal spread of the 16 segments' drain currents on the drawn return,
+and `signoff run signoff/seg_sw.toml` passes DRC and LVS of `seg_sw` and its tap-capacitance
+balance.
+
+Each enable leaves the top of its switch column on met3 along the column boundary, between
+grounded met3 lines, and crosses the gate feed on met4 to a pin 2 um below the feed. The
+switches' VDD, VBPA and ground rails are carried on met2 to a met3 strap beyond each end of the
+row, where the ground joins the substrate bus. The pins of `pa_feed` are listed below.
+
+| Pin | Layer | Place |
+|---|---|---|
+| GIN | met3 | end of the gate feed's connector |
+| DOUT | met4 | end of the drain feed's connector |
+| EN1 to EN16 | met4 | below the gate feed, one under each segment in row order |
+| VBPA, VDD | met2 | both ends of the switch row |
+| VSS | met5 | both ends of the return strap |
+| VCAS | met4 | both ends of the VCAS strap |
+| VSUB | met3 | foot of the ground strap at each end of the row |
 
 ## Curves
 
