@@ -22,22 +22,22 @@ xlogic clk rst_n start manual code_in code_in code_in code_in cmp
 + cmpclk done sar_ctrl_cosim
 
 * loads: the kit buffer that each output drives in squall_analog
-xload_en0 en0 0 0 vdd vdd en0_x sky130_fd_sc_hd__buf_8
-xload_en1 en1 0 0 vdd vdd en1_x sky130_fd_sc_hd__buf_8
-xload_en2 en2 0 0 vdd vdd en2_x sky130_fd_sc_hd__buf_8
-xload_en3 en3 0 0 vdd vdd en3_x sky130_fd_sc_hd__buf_8
-xload_en4 en4 0 0 vdd vdd en4_x sky130_fd_sc_hd__buf_8
-xload_en5 en5 0 0 vdd vdd en5_x sky130_fd_sc_hd__buf_8
-xload_en6 en6 0 0 vdd vdd en6_x sky130_fd_sc_hd__buf_8
-xload_en7 en7 0 0 vdd vdd en7_x sky130_fd_sc_hd__buf_8
-xload_en8 en8 0 0 vdd vdd en8_x sky130_fd_sc_hd__buf_8
-xload_en9 en9 0 0 vdd vdd en9_x sky130_fd_sc_hd__buf_8
-xload_en10 en10 0 0 vdd vdd en10_x sky130_fd_sc_hd__buf_8
-xload_en11 en11 0 0 vdd vdd en11_x sky130_fd_sc_hd__buf_8
-xload_en12 en12 0 0 vdd vdd en12_x sky130_fd_sc_hd__buf_8
-xload_en13 en13 0 0 vdd vdd en13_x sky130_fd_sc_hd__buf_8
-xload_en14 en14 0 0 vdd vdd en14_x sky130_fd_sc_hd__buf_8
-xload_en15 en15 0 0 vdd vdd en15_x sky130_fd_sc_hd__buf_8
+xload_en0 en0 0 0 vdd vdd en0_x sky130_fd_sc_hd__buf_4
+xload_en1 en1 0 0 vdd vdd en1_x sky130_fd_sc_hd__buf_4
+xload_en2 en2 0 0 vdd vdd en2_x sky130_fd_sc_hd__buf_4
+xload_en3 en3 0 0 vdd vdd en3_x sky130_fd_sc_hd__buf_4
+xload_en4 en4 0 0 vdd vdd en4_x sky130_fd_sc_hd__buf_4
+xload_en5 en5 0 0 vdd vdd en5_x sky130_fd_sc_hd__buf_4
+xload_en6 en6 0 0 vdd vdd en6_x sky130_fd_sc_hd__buf_4
+xload_en7 en7 0 0 vdd vdd en7_x sky130_fd_sc_hd__buf_4
+xload_en8 en8 0 0 vdd vdd en8_x sky130_fd_sc_hd__buf_4
+xload_en9 en9 0 0 vdd vdd en9_x sky130_fd_sc_hd__buf_4
+xload_en10 en10 0 0 vdd vdd en10_x sky130_fd_sc_hd__buf_4
+xload_en11 en11 0 0 vdd vdd en11_x sky130_fd_sc_hd__buf_4
+xload_en12 en12 0 0 vdd vdd en12_x sky130_fd_sc_hd__buf_4
+xload_en13 en13 0 0 vdd vdd en13_x sky130_fd_sc_hd__buf_4
+xload_en14 en14 0 0 vdd vdd en14_x sky130_fd_sc_hd__buf_4
+xload_en15 en15 0 0 vdd vdd en15_x sky130_fd_sc_hd__buf_4
 xload_cmpclk cmpclk 0 0 vdd vdd cmpclk_x sky130_fd_sc_hd__buf_2
 
 .csparam vdd_half = {vdd/2}

@@ -61,6 +61,57 @@ xsw14 G14 W14 EN11 VBPA VDD VSS seg_sw
 xsw15 G15 W15 EN13 VBPA VDD VSS seg_sw
 xsw16 G16 W16 EN15 VBPA VDD VSS seg_sw
 
+* enable straps as drawn in pa_feed (extracted): each runs down its column's edge past two
+* coupling MIMs' plates and across the gate feed (3.5 fF in all), beside its own switch's
+* output (0.69 fF) and the next column's (0.47 fF)
+cef1 EN14 G1 3.5f
+cew1 EN14 W1 0.69f
+cef2 EN12 G2 3.5f
+cew2 EN12 W2 0.69f
+cen2 EN12 W1 0.47f
+cef3 EN10 G3 3.5f
+cew3 EN10 W3 0.69f
+cen3 EN10 W2 0.47f
+cef4 EN8 G4 3.5f
+cew4 EN8 W4 0.69f
+cen4 EN8 W3 0.47f
+cef5 EN6 G5 3.5f
+cew5 EN6 W5 0.69f
+cen5 EN6 W4 0.47f
+cef6 EN4 G6 3.5f
+cew6 EN4 W6 0.69f
+cen6 EN4 W5 0.47f
+cef7 EN2 G7 3.5f
+cew7 EN2 W7 0.69f
+cen7 EN2 W6 0.47f
+cef8 EN0 G8 3.5f
+cew8 EN0 W8 0.69f
+cen8 EN0 W7 0.47f
+cef9 EN1 G9 3.5f
+cew9 EN1 W9 0.69f
+cen9 EN1 W8 0.47f
+cef10 EN3 G10 3.5f
+cew10 EN3 W10 0.69f
+cen10 EN3 W9 0.47f
+cef11 EN5 G11 3.5f
+cew11 EN5 W11 0.69f
+cen11 EN5 W10 0.47f
+cef12 EN7 G12 3.5f
+cew12 EN7 W12 0.69f
+cen12 EN7 W11 0.47f
+cef13 EN9 G13 3.5f
+cew13 EN9 W13 0.69f
+cen13 EN9 W12 0.47f
+cef14 EN11 G14 3.5f
+cew14 EN11 W14 0.69f
+cen14 EN11 W13 0.47f
+cef15 EN13 G15 3.5f
+cew15 EN13 W15 0.69f
+cen15 EN13 W14 0.47f
+cef16 EN15 G16 3.5f
+cew16 EN15 W16 0.69f
+cen16 EN15 W15 0.47f
+
 * switch output to the segment's fingers
 xgp1 W1 P1 gate_path
 xgp2 W2 P2 gate_path

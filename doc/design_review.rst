@@ -12,7 +12,8 @@ and the recorded runs of the datasheet (``make model-record``, ``make stress-rec
 power cell with its drawn return and contacts and the benches with a package, and V1 to V8 by
 one reviewer who was given the specification, the plan and the change that drew the switches
 into the power cell, modelled its return and contacts and split the die's supplies. W1 to W4
-were found by reading the waveforms of the code step and of the stalled whole runs. Each fault
+were found by reading the waveforms of the code step and of the stalled whole runs, and W5 by
+the extraction of the drawn assembly. Each fault
 is given with its failing case, its
 severity, the fix and what covers it. Results come from the run
 ``signoff run signoff/squall.toml`` on commit d131270, made the way ``.ci/run`` makes it, with
@@ -335,15 +336,24 @@ circuits it keeps.
      - The enable buffers' supply came through 10 kohm. A code edge charges up to eight enable
        filters from it at once, so it sagged by 0.2 V and recovered over about 400 ns, and the
        enables rose late and low (read in the waveforms of code_step at ss_hot).
-     - VDDE through 110 ohm (4.6 ns with its 40 pF).
-     - code_step at ss_hot, 88.8 ns with W1 alone.
+     - VDDE through 110 ohm (4.6 ns with its 40 pF), then 19 ohm (W2).
+     - code_step at ss_hot, 88.8 ns with 110 ohm alone.
    * - W2
      - medium
      - The buf_2 that drives each enable filter pulls up through about 2.5 kohm at ss_hot, as
        much as a filter section.
-     - buf_8 on each enable.
-     - code_step at ss_hot, 84.1 ns (``signoff sim signoff/squall.toml code_step --corner
-       ss_hot``).
+     - buf_4 on each enable (buf_8 settled sooner but made each step of the whole bench about
+       80 % dearer), VDDE through 19 ohm.
+     - code_step at ss_hot, 87.9 ns with W5's capacitor (``signoff sim signoff/squall.toml
+       code_step --corner ss_hot``).
+   * - W5
+     - high
+     - The drawn assembly's enable straps couple about 3.5 fF of the gate feed and 1.2 fF of two
+       switch outputs each (extraction of pa_feed). With them in pa_cell the ripple on the
+       enable buffers rose from 0.091 to 0.33 mV at tt against the 0.1 mV row.
+     - The straps' coupling is in pa_cell; 0.6 pF at each buffer's output; VDDE through 19 ohm.
+     - enable_ripple 0.097 mV at ff_hot (``signoff sim signoff/squall.toml pa_comp``), met
+       with little margin; code_step 87.9 ns at ss_hot.
    * - W3
      - high
      - The whole bench stalled at clock edges in six of eight mismatch samples and at ss_cold in

@@ -346,10 +346,24 @@ sagged by 0.2 V and recovered over about 400 ns, and the enables rose late and l
 pull-up (about 2.5 kohm at ss_hot) was as large as a filter section. Each switch that turns on
 swings its coupling MIM from 0 to VBPA and puts about 0.3 pC on the gate feed, which returns to
 VBFEED through its 1.1 kohm resistor over tens of ns and drags every on segment's gate with it,
-and the new segment's gate charges through the switch's 7.3 kohm. VDDE now comes through 110
-ohm and the enables are buffered by buf_8, and the step settles in 84.1 ns at ss_hot (code_step).
-A third of the feed resistor gave 70.7 ns and a third of the switch's gate resistor 71.6 ns, but
-each cost about 0.8 and 1.2 dB of P1dB at ss_hot, which has 0.5 dB to spare, so neither was kept.
+and the new segment's gate charges through the switch's 7.3 kohm. With VDDE through 110 ohm and
+buf_8 on each enable, the step settled in 84.1 ns at ss_hot (code_step). A third of the feed
+resistor gave 70.7 ns and a third of the switch's gate resistor 71.6 ns, but each cost about
+0.8 and 1.2 dB of P1dB at ss_hot, which has 0.5 dB to spare, so neither was kept. A wider
+nfet in the switch's first enable inverter gave 84.9 ns against 88.8 ns, but the switch's
+drawing has no room for it next to its neighbours in that row.
+
+buf_8 made every step of the whole bench about 80 % dearer than buf_2 (120 ns of the search
+deck: 126 s against 71 s, run side by side), and buf_4 about 17 %, so the enables use buf_4.
+
+## Enable straps of the drawn power cell
+
+Once the assembly of the power cell was drawn with its enable straps, its extraction gave each
+strap 2.0 fF to the gate feed where it crosses it, 1.5 fF to two coupling MIMs' bottom plates
+and 1.2 fF to two switch outputs, five times the coupling inside the switch. With these in
+pa_cell the ripple on the enable buffers rose from 0.091 to 0.33 mV at tt, against the 0.1 mV
+row. A capacitor at each buffer's output (0.4 pF gave 0.13 mV) and a stiffer VDDE bring it
+back, and the straps' coupling stays in pa_cell.
 
 ## Search stalled at a clock edge
 
