@@ -283,8 +283,7 @@ circuits it keeps.
        its strobe: code_step 117 ns at ss_hot and 111 ns at ss_cold against 90 ns.
      - Two sections of about 2.2 kohm and 0.4 pF, which keep the buffers' ripple under 0.1 mV,
        then W1 and W2.
-     - code_step at ss_hot 84.1 ns with W1 and W2 (90.05 ns before them); strobe error
-       -0.10 dB.
+     - code_step at ss_hot 87.9 ns with W1, W2 and W5 (90.05 ns before them).
    * - V2
      - high
      - The assembly of switches, feeds and return strap is never checked by DRC or LVS, has no
@@ -296,8 +295,9 @@ circuits it keeps.
        feed, the switch rails on straps beyond both ends of the row. Adjacent switch columns'
        MIM bottom plates were 1.15 um apart, under the 1.2 um rule, and now keep 1.25 um. The
        switch cell still places its output at its own offset.
-     - ``signoff run signoff/pa_core.toml``: DRC, LVS and extraction of pa_feed pass. The
-       enable straps' coupling is not in the benches (pending pa_feed_enable_coupling).
+     - ``signoff run signoff/pa_core.toml``: DRC, LVS and extraction of pa_feed pass. LVS
+       resolves the 16 equal columns by pin name, so it would not see two enables swapped; the
+       script draws enable k on column k. The enable straps' coupling is in pa_cell (W5).
    * - V3
      - high
      - The split returns, decoupling and VCAS node are never judged against bond wires.

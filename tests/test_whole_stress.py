@@ -90,12 +90,13 @@ def test_devices_of_a_deck(tmp_path, monkeypatch):
 
 
 def test_window_runs_from_reset_release_to_the_settle_window_after_done():
-    t = np.arange(0.0, 700e-9, 1e-9)
-    done = 651e-9
+    # done + SETTLE falls on a sample of this grid
+    done = 653e-9
+    t = np.arange(0.0, done + whole.SETTLE + 50e-9, 1e-9)
     device = Device("xdut.xdrv.xm1", "sky130_fd_pr__nfet_01v8", "x", "g", "0", "0")
     drain = np.full_like(t, 0.5)
     drain[np.searchsorted(t, 3e-9)] = 2.5  # before reset release
-    drain[np.searchsorted(t, 695e-9)] = 2.4  # after the settle window
+    drain[np.searchsorted(t, done + whole.SETTLE + 20e-9)] = 2.4  # after the settle window
     drain[np.searchsorted(t, 300e-9)] = 1.3
     vectors = {"v(x)": drain, "v(g)": np.zeros_like(t)}
     mask = whole_stress.search_window(t, done)
@@ -105,7 +106,7 @@ def test_window_runs_from_reset_release_to_the_settle_window_after_done():
 
 
 def test_window_past_the_run_or_before_reset_fails():
-    t = np.arange(0.0, 680e-9, 1e-9)
+    t = np.arange(0.0, 651e-9 + whole.SETTLE - 20e-9, 1e-9)
     with pytest.raises(MeasurementError, match="before done plus"):
         whole_stress.search_window(t, 651e-9)
     with pytest.raises(MeasurementError, match="before reset"):
@@ -132,7 +133,7 @@ def test_longest_excursion_of_garbled_input_fails():
 
 def search_plot(kick_at):
     """A search with RF swings, rail devices at VDD and one kick on the output buffer."""
-    t = np.linspace(0.0, 700e-9, 70001)
+    t = np.linspace(0.0, 800e-9, 80001)
     wave = np.sin(2 * np.pi * 2.4e9 * t)
     rail = np.full_like(t, 1.98 + 2e-6)
     kick = rail.copy()

@@ -97,13 +97,13 @@ from the tt runs of the latest `signoff run`; `PLOTS_RUN` points it at another r
 
 | Folder | Contents |
 |---|---|
-| `design/` | xschem leaf cells and symbols (`drv`, `seg_sw`, `pa_core`, `pa_core_cs`, `bias`, `det`, `cmp`), SPICE levels above (`ind`, `lines`, `omatch`, `pa_cell`, `squall_analog`) and the generator of `lines` |
-| `layout/` | the Magic script that draws `pa_core`, `pa_core_cs` and the feed metal, and the extraction that joins each device's fingers |
+| `design/` | xschem leaf cells and symbols (`drv`, `seg_sw`, `pa_core`, `pa_core_cs`, `bias`, `det`, `cmp`), SPICE levels above (`ind`, `lines`, `omatch`, `pa_cell`, `squall_analog`), the assembly's schematic for LVS (`pa_feed`) and the generator of `lines` |
+| `layout/` | the Magic scripts that draw the gate switch `seg_sw`, `pa_core`, `pa_core_cs` and the assembled power cell `pa_feed` (segments, switches, feeds, return strap and pins), and the extraction that joins each device's fingers |
 | `logic/` | `sar_ctrl.sv`, its testbenches, the behavioural analog response that the search bench runs against, its d_cosim wrapper, and the OpenROAD flow's configuration and constraints (`flow/`) |
 | `model/` | `pa_env.va`, the Verilog-A envelope model of gain, compression and detector |
 | `benches/` | ngspice decks and their Python measurement (`squall_meas`), and the configurations of the recorded runs (`records.toml`, `crossings.toml`) |
 | `tests/` | tests of the measurement code and the logic, with `cases/` and the planted faults in `faults/` |
-| `signoff/` | the configurations (`squall.toml` for every row, `pa_core.toml` for the drawn power cell, `seg_sw.toml` for the drawn gate switch), the locked limits and `pending` |
+| `signoff/` | the configurations (`squall.toml` for every row, `pa_core.toml` for the drawn power cell and its assembly with the switches, `seg_sw.toml` for the drawn gate switch), the locked limits and `pending` |
 | `doc/` | datasheet, design review table, failure notes, plots, the layout picture and the records of the runs kept outside CI (`records/`) |
 
 ## Speed

@@ -62,12 +62,13 @@ into 330 ohm) through 1 kohm.
 The die has two returns: VSSP for the power cell and the output network, VSSD for the driver's
 stage, the bias, the detector, the comparator and the buffers. VDD is decoupled on die (80 pF
 to VSSP), the driver's supply through 5 ohm with 40 pF, the bias, detector and comparator
-through 19 ohm with 40 pF, and the enable buffers (buf_8) through 110 ohm with 40 pF, so that a
+through 19 ohm with 40 pF, and the enable buffers (buf_4) through 19 ohm with 40 pF, so that a
 code edge that charges eight enable filters at once does not pull their supply down. The cascode gates
 sit on VCAS, fed from VDD through 5 ohm with 80 pF to VSSP, because the drawn cascode gates
 carry about 36 mA rms of displacement current at ff_cold. Each enable reaches its switch
-through two sections of about 2.2 kohm and 0.4 pF, so the RF that the drawn switch couples
-onto its enable pin closes on die. The benches join VSSP and VSSD at one ideal ground and feed
+through 0.6 pF at its buffer's output and two sections of about 2.2 kohm and 0.4 pF, so the
+RF that the drawn switch and the enable strap of the drawn assembly couple onto it (about 1
+and 5 fF) closes on die. The benches join VSSP and VSSD at one ideal ground and feed
 VDD from an ideal source. A package model with bond wires, pad capacitance and clamp diodes is
 kept in `benches/package.spice` and is not yet in the benches (see the pending list).
 

@@ -354,7 +354,9 @@ nfet in the switch's first enable inverter gave 84.9 ns against 88.8 ns, but the
 drawing has no room for it next to its neighbours in that row.
 
 buf_8 made every step of the whole bench about 80 % dearer than buf_2 (120 ns of the search
-deck: 126 s against 71 s, run side by side), and buf_4 about 17 %, so the enables use buf_4.
+deck: 126 s against 71 s, run side by side), and buf_4 about 17 %, so the enables use buf_4,
+with VDDE through 19 ohm. With the enable straps below, the step settles in 87.9 ns at
+ss_hot.
 
 ## Enable straps of the drawn power cell
 
@@ -362,8 +364,12 @@ Once the assembly of the power cell was drawn with its enable straps, its extrac
 strap 2.0 fF to the gate feed where it crosses it, 1.5 fF to two coupling MIMs' bottom plates
 and 1.2 fF to two switch outputs, five times the coupling inside the switch. With these in
 pa_cell the ripple on the enable buffers rose from 0.091 to 0.33 mV at tt, against the 0.1 mV
-row. A capacitor at each buffer's output (0.4 pF gave 0.13 mV) and a stiffer VDDE bring it
-back, and the straps' coupling stays in pa_cell.
+row. The RF enters at the filter's last node, so a capacitor at each buffer's output helps
+less than one there: 0.4 pF at the output gave 0.13 mV, 0.6 pF gives 0.097 mV at ff_hot, and
+halving the last node's capacitor doubled the RF on it. A larger output capacitor slows the
+enables instead (1.6 pF with 0.2 pF at the last node: 90.8 ns at ss_hot). The straps'
+coupling stays in pa_cell, and the ripple and settling rows are met with little margin
+(0.097 mV and 87.9 ns), so the straps' route is the place to gain it back.
 
 ## Search stalled at a clock edge
 
