@@ -368,4 +368,5 @@ circuits it keeps.
        at done; at ss_cold the last two windows differed by 0.28 dB.
      - The bench waits 100 ns after done and fails when its last two windows differ by more than
        0.1 dB.
-     - whole at every corner and sample.
+     - whole at every corner and sample: met at four corners and in all eight samples; at
+       ss_cold the output keeps stepping by about 0.45 dB and the bench fails (pending).

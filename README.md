@@ -21,39 +21,40 @@ RFIN -> drv -> gate feed -> 16 x (seg_sw -> CS segment + cascode) -> drain feed 
 
 ## Results
 
-Every figure below is from the sign-off run of `.ci/run` on a clean clone of commit d0a146f, at
+Every figure below is from the sign-off run of `.ci/run` on a clean clone of commit 40f7e7f, at
 the corners of the specification, unless a row names another run. In that run the power cell
 (`pa_core`, and `pa_core_cs` for fmax) and its gate switches (`seg_sw`) are their extracted
 layouts (capacitance only), the feeds, the return strap and each segment's gate, source and
-drain paths are modelled from the drawing, and every other block is its schematic. The benches
-join the die's two returns at one ideal ground and feed VDD from an ideal source; the package
-model is not yet in them (see the pending list). `doc/datasheet.md` gives the design.
+drain paths are modelled from the drawing, the enable straps of the drawn assembly carry their
+extracted coupling, and every other block is its schematic. The benches join the die's two
+returns at one ideal ground and feed VDD from an ideal source; the package model is not yet in
+them (see the pending list). `doc/datasheet.md` gives the design.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| P1dB at the top code (pa_comp) | >= 8 dBm | 12.9 dBm | 8.5 dBm at ss_hot | met |
-| Small-signal gain (rf_sp) | >= 12 dB | 22.3 dB | 15.3 dB at ss_hot | met |
-| Drain efficiency at P1dB (pa_comp) | >= 20 % | 52.5 % | 33.9 % at ss_hot | met |
+| P1dB at the top code (pa_comp) | >= 8 dBm | 12.9 dBm | 8.44 dBm at ss_hot | met |
+| Small-signal gain (rf_sp) | >= 12 dB | 22.3 dB | 15.1 dB at ss_hot | met |
+| Drain efficiency at P1dB (pa_comp) | >= 20 % | 52.3 % | 33.5 % at ss_hot | met |
 | Peak Vds and Vgd of every nfet_01v8 (pa_comp) | <= 1.98 V | 1.80 V | 1.98 V at ff_hot and ff_cold | met |
 | fmax of the array over one unit (fmax) | >= 0.85 | 0.930 | tt only | met |
-| Trim error after the search (whole) | <= 2 dB | 0.56 dB | 1.52 dB at ff_cold | met |
-| Trim error with mismatch, 8 samples (whole) | <= 2 dB | 0.09 dB in samples 1 and 3 | six samples stop early | pending |
-| Supply power at P1dB (pa_comp) | <= 80 mW | 60.5 mW | tt only | met |
+| Trim error after the search (whole) | <= 2 dB | 0.60 dB | 1.22 dB at ff_hot; no figure at ss_cold | pending |
+| Trim error with mismatch, 8 samples (whole) | <= 2 dB | 0.05 to 1.32 dB | 1.32 dB in sample 7 | met |
+| Supply power at P1dB (pa_comp) | <= 80 mW | 60.1 mW | tt only | met |
 | Stability mu, 0.1 to 20 GHz (rf_sp) | >= 1 | 1.0014 | 1.0011 at ss_hot and ss_cold | met |
 | S11, stretch (rf_sp) | <= -10 dB | -14.0 dB | -12.5 dB at ff_hot | met |
-| Ripple on the enable buffers at P1dB (pa_comp, own row) | <= 0.1 mV | 0.091 mV | 0.091 mV at tt | met |
+| Ripple on the enable buffers at P1dB (pa_comp, own row) | <= 0.1 mV | 0.074 mV | 0.097 mV at ff_hot | met |
 | Current density of the drawn conductors (current_density, own row) | <= 1 | 0.50 | 0.65 at ff_cold | met |
-| Segment spread at the operating point (core_spread, own row) | <= 2 % | 0.10 % | 0.41 % at ss_hot | met |
-| Settling after the worst code step (code_step, own row) | <= 90 ns | 53.6 ns | 90.05 ns at ss_hot | pending |
+| Segment spread at the operating point (core_spread, own row) | <= 2 % | 0.11 % | 0.44 % at ss_hot | met |
+| Settling after the worst code step (code_step, own row) | <= 90 ns | 51.6 ns | 87.9 ns at ss_hot | met |
 
 The stress peaks at 1.8 and 1.98 V are the enable buffers, which hold rail nodes by
 construction; unrounded, the peak is 1.980032 V at ff_cold, and the ripple row bounds what the
 rounding could hide. Over the RF path alone the peaks are 0.91 V (Vds) and 1.65 V (Vgd) at tt,
-and at most 1.17 V and 1.81 V at the ff corners. The current density, segment spread and
-settling figures of this table come from `signoff sim signoff/squall.toml BENCH` runs of the same
-circuit. The model, logic and flow rows and the faults are judged in the same sign-off run.
-`signoff run signoff/pa_core.toml` (the drawn power cell alone: DRC, LVS, extraction, the
-small-signal spread of its 16 segments on the drawn return, a planted layout fault) and
+and at most 1.17 V and 1.81 V at the ff corners. The model, logic and flow rows and the faults are judged in the same sign-off run. At ss_cold
+the whole bench gives no trim error: its output keeps stepping by about 0.45 dB after the search,
+and the bench fails rather than read it (pending). `signoff run signoff/pa_core.toml` (the drawn
+power cell and its assembly with the switches, `pa_feed`: DRC, LVS, extraction, the small-signal
+spread of its 16 segments on the drawn return, a planted layout fault) and
 `signoff run signoff/seg_sw.toml` (the drawn switch: DRC, LVS and its tap-capacitance balance)
 give SIGNOFF PASS. Everything not met or not built is listed in `signoff/pending`, which CI
 prints.
@@ -108,16 +109,11 @@ from the tt runs of the latest `signoff run`; `PLOTS_RUN` points it at another r
 
 ## Speed
 
-Measured on this project's 8-core machine: `.ci/run` on a clean clone of commit 7ee2f0c, with an
-empty HOME, took 17.9 minutes of wall time and 101 CPU-minutes and gave SIGNOFF PASS for both
-configurations. Its figures equal those above but for the whole bench's trim errors, which
-moved by at most 0.002 dB (0.015 dB at tt, 1.089 dB at ff_cold). The model bench takes about
-2.3 CPU-minutes a corner (`signoff sim signoff/squall.toml model --corner tt`: 95 s for the
-stepped runs, 35 s for the detector, a few seconds for the AC run and the model itself), and the
-flow bench about 1.5 CPU-minutes. The `whole` bench takes about
-6 CPU-minutes at tt (5 min 57 s of user time for
-`signoff sim signoff/squall.toml whole --corner tt --samples 0`), above its aim of 3, because the
-search now lasts 16 clocks and the power cell is extracted. Once some segments are off under full
-drive, ngspice takes 4 to 5 ps steps. KLU and a trtol of 20 are already used, only the output,
-the target pin, the code and done are saved, and the extracted power cell carries one device a
-segment and cascode rather than one a finger.
+Measured on this project's 8-core machine: `.ci/run` on a clean clone of commit 40f7e7f, with an
+empty HOME, took 59.7 minutes of wall time, above the 30 minutes that the power cell's issue
+asks. The squall configuration's specification rows took 44 minutes of it and its planted faults
+most of the rest. The whole bench dominates: five corners and eight mismatch samples, each a
+search of 765 ns on the extracted power cell and switches, which under a full run's load take
+up to about 30 minutes of wall time each (pending whole_cpu_time). ngspice reports that it
+reduces trtol to 1 for the logic's XSPICE bridges, and the search takes steps of about 7 ps on
+average against the 20 ps of the top-level run.

@@ -386,3 +386,12 @@ The whole bench read the output 40 ns after done, but the last bit can change th
 and the output then needs a trial's settling time. At ss_cold the last two windows differed by
 0.28 dB. The bench now waits 100 ns and fails when the last two windows differ by more than
 0.1 dB.
+
+At ss_cold the check then failed in the clean-clone sign-off run of commit 40f7e7f (-0.118 dB).
+The output there does not settle at all: from the last trials on, one-cycle envelopes step
+between levels about 0.45 dB apart every 20 to 40 ns, after done too. The top-level run at
+ss_cold is flat, code_step holds codes 8 and 7 steady at ss_cold, and the same search with
+ngspice's default trtol gives the same waveform, so the cause lies in the search's own circuit
+(the logic, the comparator or the enables) and is not yet traced. The trim row is pending at
+ss_cold.
+
