@@ -391,7 +391,8 @@ At ss_cold the check then failed in the clean-clone sign-off run of commit 40f7e
 The output there does not settle at all: from the last trials on, one-cycle envelopes step
 between levels about 0.45 dB apart every 20 to 40 ns, after done too. The top-level run at
 ss_cold is flat, code_step holds codes 8 and 7 steady at ss_cold, and the same search with
-ngspice's default trtol gives the same waveform, so the cause lies in the search's own circuit
-(the logic, the comparator or the enables) and is not yet traced. The trim row is pending at
-ss_cold.
+ngspice's default trtol gives the same waveform, In a run with more probes the codes, the enables, VDDA, VBPA and
+VBDRV stand still while VBFEED moves by about 4 mV in step with the output, and RFOUT carries
+side tones about 40 MHz either side of 2.4 GHz at about -40 dBc. The gate feed's dc loop at
+code 8 is the lead; the cause is not yet traced, and the trim row is pending at ss_cold.
 
