@@ -110,8 +110,9 @@ from the tt runs of the latest `signoff run`; `PLOTS_RUN` points it at another r
 ## Speed
 
 Measured on this project's 8-core machine: `.ci/run` on a clean clone of commit 40f7e7f, with an
-empty HOME, took 59.7 minutes of wall time, above the 30 minutes that the power cell's issue
-asks. The squall configuration's specification rows took 44 minutes of it and its planted faults
+empty HOME, took 59.7 minutes of wall time, and on one of commit 42c4522 72.6 minutes (SIGNOFF
+OPEN for the squall configuration, PASS for the other two), above the 30 minutes that the power
+cell's issue asks. The squall configuration's specification rows took 44 minutes of it and its planted faults
 most of the rest. The whole bench dominates: five corners and eight mismatch samples, each a
 search of 765 ns on the extracted power cell and switches, which under a full run's load take
 up to about 30 minutes of wall time each (pending whole_cpu_time). ngspice reports that it
