@@ -12,8 +12,8 @@ and the recorded runs of the datasheet (``make model-record``, ``make stress-rec
 power cell with its drawn return and contacts and the benches with a package, and V1 to V8 by
 one reviewer who was given the specification, the plan and the change that drew the switches
 into the power cell, modelled its return and contacts and split the die's supplies. W1 to W4
-were found by reading the waveforms of the code step and of the stalled whole runs, and W5 by
-the extraction of the drawn assembly. Each fault
+were found by reading the waveforms of the code step and of the stalled whole runs, W5 by
+the extraction of the drawn assembly, and P1 by a whole-circuit run from a supply ramp. Each fault
 is given with its failing case, its
 severity, the fix and what covers it. Results come from the run
 ``signoff run signoff/squall.toml`` on commit d131270, made the way ``.ci/run`` makes it, with
@@ -370,3 +370,9 @@ circuits it keeps.
        0.1 dB.
      - whole at every corner and sample: met at four corners and in all eight samples; at
        ss_cold the output keeps stepping by about 0.45 dB and the bench fails (pending).
+   * - P1
+     - high
+     - A search started at power-up decided bit 3 before the driver's bias settled and kept it
+       wrongly at tt and ss_hot.
+     - Datasheet: start 2 us after VDD.
+     - Bias ramp run at five corners; pending whole_power_up.

@@ -88,9 +88,23 @@ a search, and the code steps as in the table below. done rises 16 clocks after t
 search, and a start held high starts no second search. With manual high the code follows
 code_in, no strobe is given, and a search can start again once manual is low.
 
+After power-up, rst_n or start must stay low for at least 2 us (50 clocks) after VDD has
+reached its level with IREF flowing: the start edge, or the release of rst_n with start already
+high, must come no sooner. The search does not wait for the bias, and the driver's bias VBDRV,
+the slowest bias node, comes within 1 mV of its level 417 ns (ff_cold) to 666 ns (ss_hot) after
+a 20 ns VDD ramp ends, later than the first strobe, which comes 260 ns after the start edge.
+The wait is three times the slowest of these. The figures come from a run of the bias cell with
+the driver's bias network and their supply filters (schematics) from a 20 ns VDD ramp with no
+initial condition, at the five corners, on commit 7de32fe. Runs of the same circuit with
+200 ns and 2 us ramps at tt, ss_hot and ss_cold settled sooner after the ramp's end, and
+halving the time step at tt and ss_hot moved the figure by at most 1 ns. A search started sooner
+kept bit 3 wrongly at tt and ss_hot in a whole-circuit run (power cell and switches extracted)
+that released rst_n with start high 10 ns after a 20 ns ramp, with a target 5.5 dB below the
+top level.
+
 | Clocks after the start edge | Action |
 |---|---|
-| 0 to 4 | Code 0, the bias settles |
+| 0 to 4 | Code 0 |
 | 4 | Trial code 8 (bit 3 set) |
 | 6.5 | Comparator strobed, 100 ns after the trial code |
 | 7 | Bit 3 cleared if the output is above the target, bit 2 set |

@@ -396,3 +396,29 @@ VBDRV stand still while VBFEED moves by about 4 mV in step with the output, and 
 side tones about 40 MHz either side of 2.4 GHz at about -40 dBc. The gate feed's dc loop at
 code 8 is the lead; the cause is not yet traced, and the trim row is pending at ss_cold.
 
+## Search started before the driver's bias settled
+
+A whole-circuit run from a supply ramp (power cell and switches extracted; VDD from 0 in 20 ns
+with no initial condition, IREF 20 uA, rst_n released 10 ns after the ramp with start already
+high, 25 MHz clock, the nominal drive, a target 5.5 dB below the top level) took the first
+decision before the driver's bias had settled. At the first strobe VBDRV stood at 0.913 V of
+its settled 0.976 V at tt (0.860 V of 1.004 V at ss_hot), so code 8 read 1.70 dB (6.10 dB)
+below its settled level and bit 3 was kept, where a settled bias clears it; the search then
+cannot end below code 8, at least 2.11 dB above the target at tt. With the target 3 dB below
+the top the same start ended 0.35 dB from the target at tt, and from a settled bias every
+decision was right at tt, ss_hot and ff_cold. These figures come from the run in which the
+fault was found, which is not in the repository and was not rerun here.
+
+Cause, from a run of the bias cell with the driver's bias network and their supply filters
+(schematics) from the same ramp at the five corners: the ramp leaves the pmos mirror's gate near
+VDD, the 20 uA reference pulls it down to within 1 mV of its level 155 to 195 ns after the ramp
+ends, and only then does the 60 uA leg charge the 1.8 pF on VBDRV and the driver's 5 pF
+gate-bias capacitor behind 2.2 kohm. VBDRV comes within 1 mV of its level 417 to 666 ns after
+the ramp ends, VBPA and VBFEED within 210 ns. Near the first strobe (310 ns with the whole
+bench's clock) that run gives 0.908 V at tt and 0.853 V at ss_hot, within 7 mV of the whole
+circuit's figures. The whole bench starts from the DC operating point, so no run of the
+project's had seen this.
+
+Fix: the datasheet (Operation) asks for rst_n or start to stay low for 2 us after VDD reaches
+its level, three times the slowest settling; the circuit and the logic are unchanged. The start
+from a supply ramp stays on the pending list (whole_power_up).
