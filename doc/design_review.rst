@@ -13,9 +13,8 @@ power cell with its drawn return and contacts and the benches with a package, an
 one reviewer who was given the specification, the plan and the change that drew the switches
 into the power cell, modelled its return and contacts and split the die's supplies. W1 to W4
 were found by reading the waveforms of the code step and of the stalled whole runs, W5 by
-the extraction of the drawn assembly, and P1 by a whole-circuit run from a supply ramp. Each fault
-is given with its failing case, its
-severity, the fix and what covers it. Results come from the run
+the extraction of the drawn assembly, and P1 by a whole-circuit run from a supply ramp. Each
+fault is given with its failing case, its severity, the fix and what covers it. Results come from the run
 ``signoff run signoff/squall.toml`` on commit d131270, made the way ``.ci/run`` makes it, with
 the power cell extracted (capacitance only) and every other block as its schematic, unless a row
 names another run. Its transistor figures equal those of the run on commit c908aca, whose
@@ -369,7 +368,8 @@ circuits it keeps.
      - The bench waits 100 ns after done and fails when its last two windows differ by more than
        0.1 dB.
      - whole at every corner and sample: met at four corners and in all eight samples; at
-       ss_cold the output keeps stepping by about 0.45 dB and the bench fails (pending).
+       ss_cold the output keeps stepping by about 0.45 dB and the bench fails (not met; the
+       sign-off fails on it).
    * - P1
      - high
      - A search started at power-up decided bit 3 before the driver's bias settled and kept it

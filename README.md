@@ -37,7 +37,7 @@ them (see the pending list). `doc/datasheet.md` gives the design.
 | Drain efficiency at P1dB (pa_comp) | >= 20 % | 52.3 % | 33.5 % at ss_hot | met |
 | Peak Vds and Vgd of every nfet_01v8 (pa_comp) | <= 1.98 V | 1.80 V | 1.98 V at ff_hot and ff_cold | met |
 | fmax of the array over one unit (fmax) | >= 0.85 | 0.930 | tt only | met |
-| Trim error after the search (whole) | <= 2 dB | 0.60 dB | 1.22 dB at ff_hot; no figure at ss_cold | pending |
+| Trim error after the search (whole) | <= 2 dB | 0.60 dB | 1.22 dB at ff_hot; no figure at ss_cold | not met at ss_cold |
 | Trim error with mismatch, 8 samples (whole) | <= 2 dB | 0.05 to 1.32 dB | 1.32 dB in sample 7 | met |
 | Supply power at P1dB (pa_comp) | <= 80 mW | 60.1 mW | tt only | met |
 | Stability mu, 0.1 to 20 GHz (rf_sp) | >= 1 | 1.0014 | 1.0011 at ss_hot and ss_cold | met |
@@ -52,11 +52,12 @@ construction; unrounded, the peak is 1.980032 V at ff_cold, and the ripple row b
 rounding could hide. Over the RF path alone the peaks are 0.91 V (Vds) and 1.65 V (Vgd) at tt,
 and at most 1.17 V and 1.81 V at the ff corners. The model, logic and flow rows and the faults are judged in the same sign-off run. At ss_cold
 the whole bench gives no trim error: its output keeps stepping by about 0.45 dB after the search,
-and the bench fails rather than read it (pending). `signoff run signoff/pa_core.toml` (the drawn
+and the bench fails rather than read it. The row was met before, so it is not on the pending
+list: the squall sign-off fails on it until the circuit is mended. `signoff run signoff/pa_core.toml` (the drawn
 power cell and its assembly with the switches, `pa_feed`: DRC, LVS, extraction, the small-signal
 spread of its 16 segments on the drawn return, a planted layout fault) and
 `signoff run signoff/seg_sw.toml` (the drawn switch: DRC, LVS and its tap-capacitance balance)
-give SIGNOFF PASS. Everything not met or not built is listed in `signoff/pending`, which CI
+give SIGNOFF PASS. Everything else not met or not built is listed in `signoff/pending`, which CI
 prints.
 
 ## Tools

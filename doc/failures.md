@@ -394,7 +394,8 @@ ss_cold is flat, code_step holds codes 8 and 7 steady at ss_cold, and the same s
 ngspice's default trtol gives the same waveform, In a run with more probes the codes, the enables, VDDA, VBPA and
 VBDRV stand still while VBFEED moves by about 4 mV in step with the output, and RFOUT carries
 side tones about 40 MHz either side of 2.4 GHz at about -40 dBc. The gate feed's dc loop at
-code 8 is the lead; the cause is not yet traced, and the trim row is pending at ss_cold.
+code 8 is the lead; the cause is not yet traced. The trim row, met at ss_cold before, is not met
+there; it is not on the pending list, so the sign-off fails on it until the circuit is mended.
 
 ## Search started before the driver's bias settled
 
@@ -413,10 +414,10 @@ Cause, from a run of the bias cell with the driver's bias network and their supp
 (schematics) from the same ramp at the five corners: the ramp leaves the pmos mirror's gate near
 VDD, the 20 uA reference pulls it down to within 1 mV of its level 155 to 195 ns after the ramp
 ends, and only then does the 60 uA leg charge the 1.8 pF on VBDRV and the driver's 5 pF
-gate-bias capacitor behind 2.2 kohm. VBDRV comes within 1 mV of its level 417 to 666 ns after
-the ramp ends, VBPA and VBFEED within 210 ns. Near the first strobe (310 ns with the whole
-bench's clock) that run gives 0.908 V at tt and 0.853 V at ss_hot, within 7 mV of the whole
-circuit's figures. The whole bench starts from the DC operating point, so no run of the
+gate-bias capacitor behind 2.2 kohm, so VBDRV settles last (its time is in the datasheet,
+Operation), and VBPA and VBFEED settle within 210 ns. Near the first strobe (310 ns with the
+whole bench's clock) that run gives 0.908 V at tt and 0.853 V at ss_hot, within 7 mV of the
+whole circuit's figures. The whole bench starts from the DC operating point, so no run of the
 project's had seen this.
 
 Fix: the datasheet (Operation) asks for rst_n or start to stay low for 2 us after VDD reaches
