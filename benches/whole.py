@@ -44,8 +44,16 @@ TOP_STOP = 240e-9
 # two windows that must agree before the top level is taken
 TOP_AGREE_DB = 0.05
 
-# 20 ps is 21 points an RF cycle; the top level and the search share it
-STEP = 20e-12
+# 10 ps is 42 points an RF cycle; the top level and the search share it. Trapezoidal
+# integration of the output network's tanks reads the output level with the step: at ss_cold
+# code 8 read 0.13 dB lower at 20 ps than at 10 ps, and where the step changed along the run
+# the output seemed to step between levels.
+STEP = 10e-12
+# The logic's XSPICE devices make ngspice lower trtol to 1 unless xtrtol is set, and the
+# search then took about three times the steps of the same run at trtol 20, at a step that
+# rose and fell with the clock edges. With xtrtol the search's steps are held by STEP, as the
+# top run's are.
+XTRTOL = 20
 
 INCLUDES = ["design/lines.spice", "design/pa_cell.spice", "design/omatch.spice",
             "design/squall_analog.spice"]
@@ -80,6 +88,7 @@ def control(saves, stop):
     return [".control",
             "set filetype=binary",
             "save " + " ".join(saves),
+            f"set xtrtol={XTRTOL}",
             f"tran {STEP:.3g} {stop:.6g}",
             "write whole.raw",
             ".endc",

@@ -1,9 +1,14 @@
 .subckt pa_cell GIN DOUT EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 EN8 EN9 EN10 EN11 EN12 EN13 EN14 EN15
 + VBFEED VBPA VCAS VDD VSS
 
-* feed dc level, about 1 kohm: lower values load the feed at RF, higher ones slow its
-* return after a code change
-xrfeed VBFEED GC VSS sky130_fd_pr__res_high_po w=0.69 l=1
+* feed dc level, about 590 ohm: lower values load the feed at RF, higher ones slow its
+* return after a code change. Eight switches that turn on at once lift the feed's dc level by
+* about 0.19 V (their DS plates and series-switch gates), which slows the switches' series
+* devices until it returns through this resistor (about 22 ns with 1 kohm at ss_hot). At the
+* 10 ps step code 0 to 8 then settled in 93.5 ns at ss_hot against the 90 ns row; 500 ohm
+* gave 84 ns but P1dB 8.02 dBm there, 700 ohm 88 ns and 8.26 dBm (code_step and pa_comp at
+* ss_hot, schematic runs of this change).
+xrfeed VBFEED GC VSS sky130_fd_pr__res_high_po w=1.2 l=1
 
 * gate feed, centre fed
 xgc GIN GC VSS gate_conn
