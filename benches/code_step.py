@@ -26,10 +26,11 @@ def strobe_wait(done, start_edge=whole.START_EDGE, clock=whole.CLOCK):
 
 STROBE_WAIT = strobe_wait(whole.DONE_EXPECTED)
 
-# each code is held long enough to show a settling time of up to about 120 ns, so that a
-# slow circuit gives a figure against the limit rather than a failed bench; at the 10 ps step
-# each nanosecond held costs about 2.5 s of a run under a full sign-off run's load
-HOLD = 150e-9
+# each code is held long enough to show a settling time of up to about 170 ns, so that a
+# slow circuit gives a figure against the limit rather than a failed bench. A 150 ns hold
+# left the output still moving at the end of a hold at ss_hot and ff_cold at the 10 ps step,
+# and the bench gave no figure there (clean-clone sign-off run of commit 83d6deb).
+HOLD = 200e-9
 STEPS = {"0_8": 1, "15_7": 3}
 
 

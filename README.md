@@ -21,44 +21,51 @@ RFIN -> drv -> gate feed -> 16 x (seg_sw -> CS segment + cascode) -> drain feed 
 
 ## Results
 
-Every figure below is from the sign-off run of `.ci/run` on a clean clone of commit 40f7e7f, at
+Every figure below is from the sign-off run of `.ci/run` on a clean clone of commit 83d6deb, at
 the corners of the specification, unless a row names another run. In that run the power cell
 (`pa_core`, and `pa_core_cs` for fmax) and its gate switches (`seg_sw`) are their extracted
 layouts (capacitance only), the feeds, the return strap and each segment's gate, source and
 drain paths are modelled from the drawing, the enable straps of the drawn assembly carry their
 extracted coupling, and every other block is its schematic. The benches join the die's two
 returns at one ideal ground and feed VDD from an ideal source; the package model is not yet in
-them (see the pending list). `doc/datasheet.md` gives the design.
+them (see the pending list). The whole bench and code_step run at a 10 ps step. `doc/datasheet.md`
+gives the design.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| P1dB at the top code (pa_comp) | >= 8 dBm | 12.9 dBm | 8.44 dBm at ss_hot | met |
-| Small-signal gain (rf_sp) | >= 12 dB | 22.3 dB | 15.1 dB at ss_hot | met |
-| Drain efficiency at P1dB (pa_comp) | >= 20 % | 52.3 % | 33.5 % at ss_hot | met |
+| P1dB at the top code (pa_comp) | >= 8 dBm | 12.8 dBm | 8.15 dBm at ss_hot | met |
+| Small-signal gain (rf_sp) | >= 12 dB | 21.7 dB | 14.7 dB at ss_hot | met |
+| Drain efficiency at P1dB (pa_comp) | >= 20 % | 52.6 % | 32.2 % at ss_hot | met |
 | Peak Vds and Vgd of every nfet_01v8 (pa_comp) | <= 1.98 V | 1.80 V | 1.98 V at ff_hot and ff_cold | met |
 | fmax of the array over one unit (fmax) | >= 0.85 | 0.930 | tt only | met |
-| Trim error after the search (whole) | <= 2 dB | 0.60 dB | 1.22 dB at ff_hot; no figure at ss_cold | not met at ss_cold |
-| Trim error with mismatch, 8 samples (whole) | <= 2 dB | 0.05 to 1.32 dB | 1.32 dB in sample 7 | met |
-| Supply power at P1dB (pa_comp) | <= 80 mW | 60.1 mW | tt only | met |
+| Trim error after the search (whole) | <= 2 dB | 0.33 dB | 1.39 dB at ff_cold | met |
+| Trim error with mismatch, 8 samples (whole) | <= 2 dB | 0.08 to 1.09 dB | 1.09 dB in sample 7 | met |
+| Supply power at P1dB (pa_comp) | <= 80 mW | 60.8 mW | tt only | met |
 | Stability mu, 0.1 to 20 GHz (rf_sp) | >= 1 | 1.0014 | 1.0011 at ss_hot and ss_cold | met |
 | S11, stretch (rf_sp) | <= -10 dB | -14.0 dB | -12.5 dB at ff_hot | met |
-| Ripple on the enable buffers at P1dB (pa_comp, own row) | <= 0.1 mV | 0.074 mV | 0.097 mV at ff_hot | met |
+| Ripple on the enable buffers at P1dB (pa_comp, own row) | <= 0.1 mV | 0.075 mV | 0.092 mV at ff_hot | met |
 | Current density of the drawn conductors (current_density, own row) | <= 1 | 0.50 | 0.65 at ff_cold | met |
-| Segment spread at the operating point (core_spread, own row) | <= 2 % | 0.11 % | 0.44 % at ss_hot | met |
-| Settling after the worst code step (code_step, own row) | <= 90 ns | 51.6 ns | 87.9 ns at ss_hot | met |
+| Segment spread at the operating point (core_spread, own row) | <= 2 % | 0.14 % | 0.45 % at ss_hot | met |
+| Settling after the worst code step (code_step, own row) | <= 90 ns | 113.8 ns | 113.8 ns at tt; 98.2 ns at ss_cold, 41.1 ns at ff_hot, no figure at ss_hot and ff_cold | not met |
 
 The stress peaks at 1.8 and 1.98 V are the enable buffers, which hold rail nodes by
-construction; unrounded, the peak is 1.980032 V at ff_cold, and the ripple row bounds what the
-rounding could hide. Over the RF path alone the peaks are 0.91 V (Vds) and 1.65 V (Vgd) at tt,
-and at most 1.17 V and 1.81 V at the ff corners. The model, logic and flow rows and the faults are judged in the same sign-off run. At ss_cold
-the whole bench gives no trim error: its output keeps stepping by about 0.45 dB after the search,
-and the bench fails rather than read it. The row was met before, so it is not on the pending
-list: the squall sign-off fails on it until the circuit is mended. `signoff run signoff/pa_core.toml` (the drawn
-power cell and its assembly with the switches, `pa_feed`: DRC, LVS, extraction, the small-signal
-spread of its 16 segments on the drawn return, a planted layout fault) and
-`signoff run signoff/seg_sw.toml` (the drawn switch: DRC, LVS and its tap-capacitance balance)
-give SIGNOFF PASS. Everything else not met or not built is listed in `signoff/pending`, which CI
-prints.
+construction, and the ripple row bounds what the rounding could hide. The model, logic and
+flow rows and the faults are judged in the same sign-off run.
+
+The settling row, met at a 20 ps step before, is not met at the 10 ps step, and it is not on
+the pending list, so the squall sign-off fails on it until the circuit is mended. At tt,
+ss_cold and ff_cold the output rises once more by 0.14 to 0.35 dB some 85 to 125 ns after a
+code step, with every probed bias and supply still and no spur in the output; a 20 ps run of
+the same step does not show it, and its cause is not yet traced (failure notes, "A late rise
+after a code step at the 10 ps step"). At ss_hot and ff_cold that run held each code for 150 ns,
+too short for the output to settle, so the bench gave no figure; the bench now holds 200 ns
+again, which no clean-clone run has yet made at the 10 ps step.
+
+`signoff run signoff/pa_core.toml` (the drawn power cell and its assembly with the switches,
+`pa_feed`: DRC, LVS, extraction, the small-signal spread of its 16 segments on the drawn
+return, a planted layout fault) and `signoff run signoff/seg_sw.toml` (the drawn switch: DRC,
+LVS and its tap-capacitance balance) give SIGNOFF PASS. Everything else not met or not built is
+listed in `signoff/pending`, which CI prints.
 
 ## Tools
 
@@ -110,12 +117,13 @@ from the tt runs of the latest `signoff run`; `PLOTS_RUN` points it at another r
 
 ## Speed
 
-Measured on this project's 8-core machine: `.ci/run` on a clean clone of commit 40f7e7f, with an
-empty HOME, took 59.7 minutes of wall time, and on one of commit 42c4522 72.6 minutes (SIGNOFF
-OPEN for the squall configuration, PASS for the other two), above the 30 minutes that the power
-cell's issue asks. The squall configuration's specification rows took 44 minutes of it and its planted faults
-most of the rest. The whole bench dominates: five corners and eight mismatch samples, each a
-search of 765 ns on the extracted power cell and switches, which under a full run's load take
-up to about 30 minutes of wall time each (pending whole_cpu_time). ngspice reports that it
-reduces trtol to 1 for the logic's XSPICE bridges, and the search takes steps of about 7 ps on
-average against the 20 ps of the top-level run.
+Measured on this project's 8-core machine: `.ci/run` on a clean clone of commit 83d6deb, with an
+empty HOME, took 127 minutes of wall time and 750 CPU-minutes, and ended with SIGNOFF FAIL for
+the squall configuration (the settling row) and PASS for the other two. That is far above the
+30 minutes and 150 CPU-minutes that CI is given (pending whole_cpu_time). The squall
+configuration's specification rows took 89 minutes of it and its planted faults 36; each
+planted fault gets an equal share of the cores, and the one aimed at the model's trim error
+runs the model bench at five corners two at a time. The whole bench dominates: five corners
+and eight mismatch samples, each a top-level run of 240 ns and a search of 765 ns at a 10 ps
+step on the extracted power cell and switches, about 32 minutes of wall time each under the
+full run's load; code_step at the same step took about 25 minutes a corner with a 150 ns hold, and about 32 with the 200 ns hold it has again (estimated from the step count).

@@ -6,7 +6,7 @@ successive-approximation search compares the output with a target that is set at
 
 The Design and Layout sections describe the drawn power cell with its gate switches, modelled
 return and contacts and the die's split supplies; the README gives this revision's figures at
-every corner (the sign-off run of `.ci/run` on commit d0a146f). The figures of the other
+every corner (the sign-off run of `.ci/run` on commit 83d6deb). The figures of the other
 sections were taken before the switches were drawn and are kept until they are rerun. Unless a
 figure names another run, it comes from the run `signoff run signoff/squall.toml` on
 commit d131270, made the way `.ci/run` makes it, at the corner given. In that run the power
@@ -57,7 +57,10 @@ extracted switch. The enable filters are thick-oxide MOS capacitors, so one swit
 um^2 of MIM. VBPA comes from a 128 um replica of the segment device at 1 mA (7.8 uA/um), which
 biases the segments deep in class AB. Their gain then rises with drive until the drain reaches
 its knee, so P1dB is set by the load line. The gate feed sits at VBFEED (about 0.33 V, 1 mA
-into 330 ohm) through 1 kohm.
+into 330 ohm) through about 590 ohm. Eight switches that turn on at once lift the feed's dc
+level by about 0.19 V, and it returns through this resistor (in about 22 ns with 1 kohm at
+ss_hot); the value was chosen by the code step's settling at ss_hot, and a lower one loads the
+feed at RF and costs P1dB (failure notes, "A trial's settling at the finer step").
 
 The die has two returns: VSSP for the power cell and the output network, VSSD for the driver's
 stage, the bias, the detector, the comparator and the buffers. VDD is decoupled on die (80 pF

@@ -387,15 +387,58 @@ and the output then needs a trial's settling time. At ss_cold the last two windo
 0.28 dB. The bench now waits 100 ns and fails when the last two windows differ by more than
 0.1 dB.
 
-At ss_cold the check then failed in the clean-clone sign-off run of commit 40f7e7f (-0.118 dB).
-The output there does not settle at all: from the last trials on, one-cycle envelopes step
-between levels about 0.45 dB apart every 20 to 40 ns, after done too. The top-level run at
-ss_cold is flat, code_step holds codes 8 and 7 steady at ss_cold, and the same search with
-ngspice's default trtol gives the same waveform, In a run with more probes the codes, the enables, VDDA, VBPA and
-VBDRV stand still while VBFEED moves by about 4 mV in step with the output, and RFOUT carries
-side tones about 40 MHz either side of 2.4 GHz at about -40 dBc. The gate feed's dc loop at
-code 8 is the lead; the cause is not yet traced. The trim row, met at ss_cold before, is not met
-there; it is not on the pending list, so the sign-off fails on it until the circuit is mended.
+At ss_cold the check then failed in the clean-clone sign-off run of commit 40f7e7f (-0.118 dB),
+and in later runs of the same netlists it failed or passed with trim errors 0.14 to 0.27 dB.
+From the last trials on, one-cycle envelopes stepped between levels about 0.45 dB apart every
+20 to 40 ns, after done too, while the codes, the enables, VDDA, VBPA and VBDRV stood still.
+The cause is the simulator, not the circuit. The logic's XSPICE devices make ngspice lower trtol
+to 1 whatever the deck's options say (it prints "Reducing trtol to 1 for xspice 'A' devices"),
+so the search's step followed the truncation error, fell at each clock edge of the input bridge
+and climbed back towards 20 ps, and trapezoidal integration of the output network's tanks reads
+a level that moves with the step. An earlier run "with ngspice's default trtol" had therefore
+run at trtol 1 as well and proved nothing. Search decks of one run's netlist at ss_cold, by
+hand: at trtol 1 and 20 ps the windows after done alternate between about 7.27 and 7.76 dBm; with
+xtrtol 20 the step stays at its maximum and the output is smooth, 7.125 dBm at 20 ps and
+7.250 dBm at 10 ps for code 8; at 5 ps the run stopped at a clock edge with the step too small,
+and before that it read 0.02 to 0.035 dB above the 10 ps run away from the clock edges.
+
+Fix: the whole bench sets xtrtol 20 and a 10 ps step for both its runs. Its run then takes
+about 32 minutes under a full sign-off run's load rather than about 53. In the clean-clone
+sign-off run of commit 83d6deb the trim row is met at every corner and sample, and the last two
+windows after done agree within 0.0005 dB (0.11 dB trim error at ss_cold).
+
+## A trial's settling at the finer step
+
+code_step shares the whole bench's step. At 10 ps its 0 to 8 step at ss_hot settled in 93.5 ns
+against the 90 ns row, where 20 ps had given 87.9 ns: the slow tail of the settling grew with
+the finer step. A probe run of the step (schematic, ss_hot, 10 ps) shows the cause. The eight
+switches that turn on lift the gate feed's dc level by about 0.19 V, through their DS plates
+and their series switches' gates, and it returns through the 1 kohm feed resistor with about
+22 ns. While it is high the series switches have less overdrive and pass less of the drive,
+and the output follows the feed's level down to its settled value.
+
+Fix: the feed resistor is about 590 ohm. A lower value loads the feed at RF: at ss_hot 500 ohm
+gave 84 ns but P1dB 8.02 dBm, 700 ohm 88 ns and 8.26 dBm, and 1 kohm 93.5 ns and 8.44 dBm
+(code_step's first step and pa_comp, schematic runs of this change). The feed's lift itself is
+not mended; a switch whose DS plate and gate lift the feed less would settle sooner without
+the loss of P1dB.
+
+## A late rise after a code step at the 10 ps step
+
+In the clean-clone sign-off run of commit 83d6deb (10 ps step, feed resistor about 590 ohm)
+code_step gave 113.8 ns at tt and 98.2 ns at ss_cold against the 90 ns row, and no figure at
+ss_hot and ff_cold. At tt the output of code 8 had settled to within 0.05 dB of 8.81 dBm by
+90 ns after the edge, then rose by 0.35 dB between 92 and 110 ns after it and stayed there
+(9.16 dBm); after code 15 to 7 it rose by 0.42 dB some 105 ns after the edge. ss_cold shows the
+same rise about 85 ns after the edge, ff_cold a rise of 0.14 dB about 125 ns after it. A probe
+run of the 0 to 8 step at tt (schematic, 10 ps) shows no dc node moving across the rise: the
+new segment's switch nodes (DS, A, B, the series gate, the enable), its gate, an old segment's
+gate, the gate feed, VBFEED, VBPA, VBDRV all hold within 1 mV, the step stays at 10 ps
+throughout, and the output carries no tone but the harmonics. The same step with the 1 kohm
+feed resistor at 10 ps rises the same way; with 590 ohm at 20 ps it does not. The cause is not
+traced, and the settling row is not met until it is. That run also held each code for 150 ns to
+save time, which left the output still moving at the end of a hold at ss_hot and ff_cold, so the
+bench gave no figure there; the hold is 200 ns again.
 
 ## Search started before the driver's bias settled
 
