@@ -387,6 +387,7 @@ circuits it keeps.
      - high
      - At the 10 ps step code 0 to 8 settled in 93.5 ns at ss_hot against 90 ns: eight
        switches lift the gate feed's dc by 0.19 V, which returned through 1 kohm in 22 ns.
-     - Feed resistor about 590 ohm; P1dB at ss_hot 8.15 dBm (8.44 with 1 kohm). Not enough:
-       a late rise 85 to 125 ns after a step at tt, ss_cold and ff_cold is not traced.
-     - code_step at every corner: not met (113.8 ns at tt); pa_comp p1db met.
+     - Feed resistor about 590 ohm; P1dB at ss_hot 8.15 dBm (8.44 with 1 kohm). A late rise
+       85 to 125 ns after a step at tt, ss_cold and ff_cold at 10 ps is the simulator's: at
+       5 ps the tt step settles in 45.6 ns. The converged step is not yet found.
+     - code_step at every corner: not met (113.8 ns at tt at 10 ps); pa_comp p1db met.

@@ -435,8 +435,21 @@ run of the 0 to 8 step at tt (schematic, 10 ps) shows no dc node moving across t
 new segment's switch nodes (DS, A, B, the series gate, the enable), its gate, an old segment's
 gate, the gate feed, VBFEED, VBPA, VBDRV all hold within 1 mV, the step stays at 10 ps
 throughout, and the output carries no tone but the harmonics. The same step with the 1 kohm
-feed resistor at 10 ps rises the same way; with 590 ohm at 20 ps it does not. The cause is not
-traced, and the settling row is not met until it is. That run also held each code for 150 ns to
+feed resistor at 10 ps rises the same way. The same step run by hand at other steps (schematic,
+tt, 590 ohm, code 8 held to 318 ns) gives:
+
+| Step | Settling of code 0 to 8 | Level at 315 ns |
+|---|---|---|
+| 20 ps | 46.5 ns | 8.72 dBm |
+| 14 ps | 46.5 ns | 8.78 dBm |
+| 10 ps | 97.8 ns (the late rise) | 9.16 dBm |
+| 5 ps | 45.6 ns | 9.18 dBm |
+
+At 5 ps the output goes straight to the upper level, so the late rise at 10 ps is the
+simulator's passage from a lower level to the upper one, and 20 and 14 ps stay on the lower
+level for the whole hold. The figure at 10 ps is therefore not the circuit's; the step at which
+code_step converges, and whether the circuit itself has two levels, are not yet known, and the
+row is not met until a converged run shows it met. That run also held each code for 150 ns to
 save time, which left the output still moving at the end of a hold at ss_hot and ff_cold, so the
 bench gave no figure there; the hold is 200 ns again.
 
