@@ -46,8 +46,10 @@ TOP_AGREE_DB = 0.05
 
 # 10 ps is 42 points an RF cycle; the top level and the search share it. Trapezoidal
 # integration of the output network's tanks reads the output level with the step: at ss_cold
-# code 8 read 0.13 dB lower at 20 ps than at 10 ps, and where the step changed along the run
-# the output seemed to step between levels.
+# code 8 read 0.13 dB lower at 20 ps than at 10 ps, and 5 ps read 0.02 to 0.035 dB above
+# 10 ps away from the clock edges (search decks by hand, the message of commit 83d6deb); where
+# the step changed along the run the output seemed to step between levels. At 5 ps the search
+# stopped at a clock edge with the step too small.
 STEP = 10e-12
 # The logic's XSPICE devices make ngspice lower trtol to 1 unless xtrtol is set, and the
 # search then took about three times the steps of the same run at trtol 20, at a step that

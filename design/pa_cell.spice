@@ -7,7 +7,9 @@
 * devices until it returns through this resistor (about 22 ns with 1 kohm at ss_hot). At the
 * 10 ps step code 0 to 8 then settled in 93.5 ns at ss_hot against the 90 ns row; 500 ohm
 * gave 84 ns but P1dB 8.02 dBm there, 700 ohm 88 ns and 8.26 dBm (code_step and pa_comp at
-* ss_hot, schematic runs of this change).
+* ss_hot, power cell and switches extracted, runs of this change). code_step is not
+* converged at 10 ps (its tt step settles in 97.8 ns there and in 45.6 ns at 5 ps), so this
+* choice is to be checked again at a converged step.
 xrfeed VBFEED GC VSS sky130_fd_pr__res_high_po w=1.2 l=1
 
 * gate feed, centre fed

@@ -46,7 +46,7 @@ gives the design.
 | Ripple on the enable buffers at P1dB (pa_comp, own row) | <= 0.1 mV | 0.075 mV | 0.092 mV at ff_hot | met |
 | Current density of the drawn conductors (current_density, own row) | <= 1 | 0.50 | 0.65 at ff_cold | met |
 | Segment spread at the operating point (core_spread, own row) | <= 2 % | 0.14 % | 0.45 % at ss_hot | met |
-| Settling after the worst code step (code_step, own row) | <= 90 ns | 113.8 ns | 113.8 ns at tt; 98.2 ns at ss_cold, 41.1 ns at ff_hot, no figure at ss_hot and ff_cold; not converged at 10 ps (45.6 ns at tt at 5 ps, by hand) | not met |
+| Settling after the worst code step (code_step, own row) | <= 90 ns | 113.8 ns | 113.8 ns at tt; 98.2 ns at ss_cold, 41.1 ns at ff_hot, no figure at ss_hot and ff_cold; not converged at 10 ps (45.6 ns at tt at 5 ps, a run by hand on the same netlists) | not met |
 
 The stress peaks at 1.8 and 1.98 V are the enable buffers, which hold rail nodes by
 construction, and the ripple row bounds what the rounding could hide. The model, logic and
@@ -56,7 +56,7 @@ The settling row, met at a 20 ps step before, is not met at the 10 ps step, and 
 the pending list, so the squall sign-off fails on it until the circuit is mended. At tt,
 ss_cold and ff_cold the output rises once more by 0.14 to 0.35 dB some 85 to 125 ns after a
 code step, with every probed bias and supply still and no spur in the output. Runs of the tt
-step by hand show that this is the simulator's: at 5 ps the output goes straight to the upper
+step by hand on the same netlists show that this is the simulator's: at 5 ps the output goes straight to the upper
 level and settles in 45.6 ns, while 14 and 20 ps stay on a level 0.4 dB lower (failure notes,
 "A late rise after a code step at the 10 ps step"); the step at which code_step converges is
 not yet found. At ss_hot and ff_cold that run held each code for 150 ns,

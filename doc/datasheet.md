@@ -59,8 +59,9 @@ biases the segments deep in class AB. Their gain then rises with drive until the
 its knee, so P1dB is set by the load line. The gate feed sits at VBFEED (about 0.33 V, 1 mA
 into 330 ohm) through about 590 ohm. Eight switches that turn on at once lift the feed's dc
 level by about 0.19 V, and it returns through this resistor (in about 22 ns with 1 kohm at
-ss_hot); the value was chosen by the code step's settling at ss_hot, and a lower one loads the
-feed at RF and costs P1dB (failure notes, "A trial's settling at the finer step").
+ss_hot); the value was chosen by the code step's settling at ss_hot at a 10 ps step, which is not
+converged for that bench, so it is to be checked again; a lower one loads the feed at RF and
+costs P1dB (failure notes, "A trial's settling at the finer step").
 
 The die has two returns: VSSP for the power cell and the output network, VSSD for the driver's
 stage, the bias, the detector, the comparator and the buffers. VDD is decoupled on die (80 pF

@@ -396,8 +396,8 @@ to 1 whatever the deck's options say (it prints "Reducing trtol to 1 for xspice 
 so the search's step followed the truncation error, fell at each clock edge of the input bridge
 and climbed back towards 20 ps, and trapezoidal integration of the output network's tanks reads
 a level that moves with the step. An earlier run "with ngspice's default trtol" had therefore
-run at trtol 1 as well and proved nothing. Search decks of one run's netlist at ss_cold, by
-hand: at trtol 1 and 20 ps the windows after done alternate between about 7.27 and 7.76 dBm; with
+run at trtol 1 as well and proved nothing. Search decks of one run's netlists at ss_cold (power cell and switches extracted, other blocks schematic),
+by hand: at trtol 1 and 20 ps the windows after done alternate between about 7.27 and 7.76 dBm; with
 xtrtol 20 the step stays at its maximum and the output is smooth, 7.125 dBm at 20 ps and
 7.250 dBm at 10 ps for code 8; at 5 ps the run stopped at a clock edge with the step too small,
 and before that it read 0.02 to 0.035 dB above the 10 ps run away from the clock edges.
@@ -411,7 +411,7 @@ windows after done agree within 0.0005 dB (0.11 dB trim error at ss_cold).
 
 code_step shares the whole bench's step. At 10 ps its 0 to 8 step at ss_hot settled in 93.5 ns
 against the 90 ns row, where 20 ps had given 87.9 ns: the slow tail of the settling grew with
-the finer step. A probe run of the step (schematic, ss_hot, 10 ps) shows the cause. The eight
+the finer step. A probe run of the step (power cell and switches extracted, other blocks schematic, ss_hot, 10 ps) shows the cause. The eight
 switches that turn on lift the gate feed's dc level by about 0.19 V, through their DS plates
 and their series switches' gates, and it returns through the 1 kohm feed resistor with about
 22 ns. While it is high the series switches have less overdrive and pass less of the drive,
@@ -419,7 +419,9 @@ and the output follows the feed's level down to its settled value.
 
 Fix: the feed resistor is about 590 ohm. A lower value loads the feed at RF: at ss_hot 500 ohm
 gave 84 ns but P1dB 8.02 dBm, 700 ohm 88 ns and 8.26 dBm, and 1 kohm 93.5 ns and 8.44 dBm
-(code_step's first step and pa_comp, schematic runs of this change). The feed's lift itself is
+(code_step's first step and pa_comp, power cell and switches extracted, other blocks schematic, runs of this change). These settling figures were
+taken at 10 ps, which the next note shows is not converged for code_step, so the choice of
+590 ohm rests on them and is to be checked again at a converged step. The feed's lift itself is
 not mended; a switch whose DS plate and gate lift the feed less would settle sooner without
 the loss of P1dB.
 
@@ -431,11 +433,11 @@ ss_hot and ff_cold. At tt the output of code 8 had settled to within 0.05 dB of 
 90 ns after the edge, then rose by 0.35 dB between 92 and 110 ns after it and stayed there
 (9.16 dBm); after code 15 to 7 it rose by 0.42 dB some 105 ns after the edge. ss_cold shows the
 same rise about 85 ns after the edge, ff_cold a rise of 0.14 dB about 125 ns after it. A probe
-run of the 0 to 8 step at tt (schematic, 10 ps) shows no dc node moving across the rise: the
+run of the 0 to 8 step at tt (power cell and switches extracted, other blocks schematic, 10 ps) shows no dc node moving across the rise: the
 new segment's switch nodes (DS, A, B, the series gate, the enable), its gate, an old segment's
 gate, the gate feed, VBFEED, VBPA, VBDRV all hold within 1 mV, the step stays at 10 ps
 throughout, and the output carries no tone but the harmonics. The same step with the 1 kohm
-feed resistor at 10 ps rises the same way. The same step run by hand at other steps (schematic,
+feed resistor at 10 ps rises the same way. The same step run by hand at other steps (power cell and switches extracted, other blocks schematic,
 tt, 590 ohm, code 8 held to 318 ns) gives:
 
 | Step | Settling of code 0 to 8 | Level at 315 ns |
