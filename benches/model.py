@@ -16,7 +16,8 @@ from squall_meas import (MeasurementError, available_dbm, average, compression_p
                          worst_error_db)
 from squall_meas import envelope_model as law  # noqa: E402
 import stepped_input  # noqa: E402
-from whole import DRIVE_DBM, INCLUDES, K_TAP, TGTREF, TRIP_OFFSET_DB, cosim_copy  # noqa: E402
+from whole import (DRIVE_DBM, INCLUDES, K_TAP, TGTREF, TRIP_OFFSET_DB, XMU,  # noqa: E402
+                   cosim_copy)
 
 ROOT = Path(__file__).resolve().parents[1]
 F0 = 2.4e9
@@ -59,7 +60,9 @@ def analog_top(title, header, netlist, source):
     lines += [f".include {ROOT / name}" for name in INCLUDES]
     # only the detector's bias depends on V(TGT) here
     tgt = tgt_volts(10.0, K_TAP, TGTREF)
-    lines += ["", ".options klu trtol=20", "",
+    # xmu as in the whole bench: the stepped runs at codes 11 and 7 have off switches, whose
+    # dummy channels ring under pure trapezoidal integration
+    lines += ["", f".options klu trtol=20 xmu={XMU}", "",
               "vdd vdd 0 {vdd}",
               "iref vdd iref 20u",
               f"vtgtref tgtref 0 {TGTREF}",

@@ -39,23 +39,33 @@ FINAL_AGREE_DB = 0.1
 WINDOW = 36 / F0
 
 # the top run starts from the operating point with every enable high, so only the RF
-# envelope has to build up
-TOP_STOP = 240e-9
+# envelope has to build up; in the clean-clone sign-off run of commit 83d6deb it was within
+# 0.002 dB of its level after 55 ns at ss_cold and 50 ns at ss_hot, and after 30 ns at most at
+# the other corners and samples
+TOP_STOP = 100e-9
 # two windows that must agree before the top level is taken
 TOP_AGREE_DB = 0.05
 
-# 10 ps is 42 points an RF cycle; the top level and the search share it. Trapezoidal
-# integration of the output network's tanks reads the output level with the step: at ss_cold
-# code 8 read 0.13 dB lower at 20 ps than at 10 ps, and 5 ps read 0.02 to 0.035 dB above
-# 10 ps away from the clock edges (search decks by hand, the message of commit 83d6deb); where
-# the step changed along the run the output seemed to step between levels. At 5 ps the search
-# stopped at a clock edge with the step too small.
+# 10 ps is 42 points an RF cycle; the top level and the search share it. At 20 ps the output
+# network's tanks read 0.13 dB low at ss_cold (search decks by hand, the message of commit
+# 83d6deb).
 STEP = 10e-12
 # The logic's XSPICE devices make ngspice lower trtol to 1 unless xtrtol is set, and the
 # search then took about three times the steps of the same run at trtol 20, at a step that
 # rose and fell with the clock edges. With xtrtol the search's steps are held by STEP, as the
 # top run's are.
 XTRTOL = 20
+# Pure trapezoidal integration (xmu 0.5) leaves a stiff mode undamped. On the dummy channel (DS)
+# of each off switch such a mode, once started, rings from one time point to the next through
+# the pull-down's nonlinear conduction: DS's mean rises from 2 to 54 mV, the dummies' loading of
+# the gate feed changes and the output rises by 0.4 dB at code 8 and 1 dB at code 0 (tt, about
+# 100 ns into a run at 10 ps, sooner at 5 ps). At xmu 0.498 trapezoidal integration takes 0.2 %
+# of backward Euler, which damps that mode by 0.8 % a step (its current is multiplied by
+# -xmu / (1 - xmu) each step) and the RF by about 0.03 dB. Code 8's settled level at tt, on the
+# sign-off netlists: trapezoidal at 10 ps, ringing, 9.16 dBm; Gear at 20, 10 and 5 ps 8.06, 8.70
+# and 8.81 dBm (decks by hand, code 8 held to 330 ns); xmu 0.498 at 10 ps 8.78 dBm (code_step).
+# model.py uses the same value.
+XMU = 0.498
 
 INCLUDES = ["design/lines.spice", "design/pa_cell.spice", "design/omatch.spice",
             "design/squall_analog.spice"]
@@ -70,7 +80,7 @@ def common(title, header, netlist, tgt, phase_deg=0.0):
     lines = [title, f".include {header}", f".include {netlist}"]
     lines += [f".include {ROOT / name}" for name in INCLUDES]
     # trtol 20 takes 40 % fewer steps than the default of 7 and moves the output by 0.04 dB
-    lines += ["", ".options klu trtol=20", "",
+    lines += ["", f".options klu trtol=20 xmu={XMU}", "",
               "* supplies and references, on from the operating point",
               "vdd vdd 0 {vdd}",
               "iref vdd iref 20u",

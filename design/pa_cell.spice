@@ -4,12 +4,11 @@
 * feed dc level, about 590 ohm: lower values load the feed at RF, higher ones slow its
 * return after a code change. Eight switches that turn on at once lift the feed's dc level by
 * about 0.19 V (their DS plates and series-switch gates), which slows the switches' series
-* devices until it returns through this resistor (about 22 ns with 1 kohm at ss_hot). At the
-* 10 ps step code 0 to 8 then settled in 93.5 ns at ss_hot against the 90 ns row; 500 ohm
-* gave 84 ns but P1dB 8.02 dBm there, 700 ohm 88 ns and 8.26 dBm (code_step and pa_comp at
-* ss_hot, power cell and switches extracted, runs of this change). code_step is not
-* converged at 10 ps (its tt step settles in 97.8 ns there and in 45.6 ns at 5 ps), so this
-* choice is to be checked again at a converged step.
+* devices until it returns through this resistor (about 22 ns with 1 kohm at ss_hot). At
+* ss_hot code 0 to 8 settles in 76.4 ns with this resistor and in 88.1 ns with 1 kohm, against
+* the 90 ns row (code_step at 10 ps, xmu 0.498), and P1dB at ss_hot is 8.15 dBm against 8.44
+* with 1 kohm and 8.02 with 500 ohm (pa_comp). Power cell and switches extracted, other blocks
+* schematic.
 xrfeed VBFEED GC VSS sky130_fd_pr__res_high_po w=1.2 l=1
 
 * gate feed, centre fed

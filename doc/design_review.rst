@@ -14,7 +14,8 @@ one reviewer who was given the specification, the plan and the change that drew 
 into the power cell, modelled its return and contacts and split the die's supplies. W1 to W4
 were found by reading the waveforms of the code step and of the stalled whole runs, W5 by
 the extraction of the drawn assembly, P1 by a whole-circuit run from a supply ramp, and W6
-and W7 by rerunning the whole bench and the code step at half the time step. Each
+and W7 by rerunning the whole bench and the code step at half the time step, and W8 by a run
+of the code step that saved every node. Each
 fault is given with its failing case, its severity, the fix and what covers it. Results come from the run
 ``signoff run signoff/squall.toml`` on commit d131270, made the way ``.ci/run`` makes it, with
 the power cell extracted (capacitance only) and every other block as its schematic, unless a row
@@ -385,9 +386,13 @@ circuits it keeps.
      - Search decks at 20, 10 and 5 ps by hand; whole at every corner and sample.
    * - W7
      - high
-     - At the 10 ps step code 0 to 8 settled in 93.5 ns at ss_hot against 90 ns: eight
+     - Code 0 to 8 settled in 93.5 ns at ss_hot (10 ps, pure trapezoidal) against 90 ns: eight
        switches lift the gate feed's dc by 0.19 V, which returned through 1 kohm in 22 ns.
-     - Feed resistor about 590 ohm; P1dB at ss_hot 8.15 dBm (8.44 with 1 kohm). A late rise
-       85 to 125 ns after a step at tt, ss_cold and ff_cold at 10 ps is the simulator's: at
-       5 ps the tt step settles in 45.6 ns. The converged step is not yet found.
-     - code_step at every corner: not met (113.8 ns at tt at 10 ps); pa_comp p1db met.
+     - Feed resistor about 590 ohm; P1dB at ss_hot 8.15 dBm (8.44 with 1 kohm).
+     - code_step at ss_hot with xmu 0.498 by hand: 76.4 ns (88.1 ns with 1 kohm); pa_comp p1db.
+   * - W8
+     - high
+     - A late rise 85 to 125 ns after a code step: pure trapezoidal integration let DS of the
+       off switches ring, and the output rose 0.4 dB at code 8 (1 dB at code 0).
+     - The whole bench, code_step and the model's transistor runs set xmu 0.498.
+     - Decks by hand (trapezoidal, Gear at 20, 10 and 5 ps, xmu); code_step at every corner.

@@ -33,10 +33,11 @@ def output_plot(levels, taus, hold=HOLD, step=10e-12):
                 vectors=vectors)
 
 
-def test_schedule_follows_the_search():
+def test_schedule_holds_each_code():
     changes = code_step.schedule(HOLD)
-    assert changes[1] == (pytest.approx(170e-9), 8)
+    assert [when for when, _ in changes] == pytest.approx([0, 80e-9, 230e-9, 380e-9])
     assert [code for _, code in changes] == [0, 8, 15, 7]
+    assert code_step.stop_time(HOLD) == pytest.approx(530e-9)
 
 
 def test_strobe_wait_follows_the_clocks_of_a_bit():
@@ -49,11 +50,11 @@ def test_enable_sources():
     changes = code_step.schedule(100e-9)
     assert code_step.enable_source(0, changes) == "ven0 en0 0 pwl(0 {vdd})"
     assert code_step.enable_source(5, changes) == \
-        "ven5 en5 0 pwl(0 0 1.7e-07 0 1.702e-07 {vdd})"
+        "ven5 en5 0 pwl(0 0 8e-08 0 8.02e-08 {vdd})"
     assert code_step.enable_source(8, changes) == \
-        "ven8 en8 0 pwl(0 0 1.7e-07 0 1.702e-07 {vdd} 3.7e-07 {vdd} 3.702e-07 0)"
+        "ven8 en8 0 pwl(0 0 8e-08 0 8.02e-08 {vdd} 2.8e-07 {vdd} 2.802e-07 0)"
     assert code_step.enable_source(12, changes) == \
-        "ven12 en12 0 pwl(0 0 2.7e-07 0 2.702e-07 {vdd} 3.7e-07 {vdd} 3.702e-07 0)"
+        "ven12 en12 0 pwl(0 0 1.8e-07 0 1.802e-07 {vdd} 2.8e-07 {vdd} 2.802e-07 0)"
 
 
 def test_known_settling_of_both_steps():

@@ -401,6 +401,9 @@ by hand: at trtol 1 and 20 ps the windows after done alternate between about 7.2
 xtrtol 20 the step stays at its maximum and the output is smooth, 7.125 dBm at 20 ps and
 7.250 dBm at 10 ps for code 8; at 5 ps the run stopped at a clock edge with the step too small,
 and before that it read 0.02 to 0.035 dB above the 10 ps run away from the clock edges.
+The two levels, about 0.45 dB apart, are close to the offset that trapezoidal ringing at the
+off switches gives (note "A late rise after a code step at the 10 ps step"); whether the
+varying step turned that ringing on and off was not checked.
 
 Fix: the whole bench sets xtrtol 20 and a 10 ps step for both its runs. Its run then takes
 about 32 minutes under a full sign-off run's load rather than about 53. In the clean-clone
@@ -418,12 +421,12 @@ and their series switches' gates, and it returns through the 1 kohm feed resisto
 and the output follows the feed's level down to its settled value.
 
 Fix: the feed resistor is about 590 ohm. A lower value loads the feed at RF: at ss_hot 500 ohm
-gave 84 ns but P1dB 8.02 dBm, 700 ohm 88 ns and 8.26 dBm, and 1 kohm 93.5 ns and 8.44 dBm
-(code_step's first step and pa_comp, power cell and switches extracted, other blocks schematic, runs of this change). These settling figures were
-taken at 10 ps, which the next note shows is not converged for code_step, so the choice of
-590 ohm rests on them and is to be checked again at a converged step. The feed's lift itself is
-not mended; a switch whose DS plate and gate lift the feed less would settle sooner without
-the loss of P1dB.
+gave P1dB 8.02 dBm, 590 ohm 8.15 dBm and 1 kohm 8.44 dBm (pa_comp, power cell and switches
+extracted, other blocks schematic). The settling figures that first set the value were taken
+under pure trapezoidal integration, which rang at the off switches (next note); without the
+ringing (xmu 0.498, 10 ps) code 0 to 8 at ss_hot settles in 76.4 ns with 590 ohm and 88.1 ns
+with 1 kohm, so the resistor stays. The feed's lift itself is not mended; a switch whose DS
+plate and gate lift the feed less would settle sooner without the loss of P1dB.
 
 ## A late rise after a code step at the 10 ps step
 
@@ -447,13 +450,41 @@ tt, 590 ohm, code 8 held to 318 ns) gives:
 | 10 ps | 97.8 ns (the late rise) | 9.16 dBm |
 | 5 ps | 45.6 ns | 9.18 dBm |
 
-At 5 ps the output goes straight to the upper level, so the late rise at 10 ps is the
-simulator's passage from a lower level to the upper one, and 20 and 14 ps stay on the lower
-level for the whole hold. The figure at 10 ps is therefore not the circuit's; the step at which
-code_step converges, and whether the circuit itself has two levels, are not yet known, and the
-row is not met until a converged run shows it met. That run also held each code for 150 ns to
-save time, which left the output still moving at the end of a hold at ss_hot and ff_cold, so the
-bench gave no figure there; the hold is 200 ns again.
+At 5 ps the output went straight to the upper level, and 20 and 14 ps stayed on the lower
+one. That run also held each code for 150 ns to save time, which left the output still moving
+at the end of a hold at ss_hot and ff_cold, so the bench gave no figure there; the hold is 200 ns
+again.
+
+Cause: trapezoidal ringing at the off switches, not the circuit. A run of the same deck at tt
+and 10 ps that saved every node shows, across the rise, the mean of DS (the dummy capacitor's
+channel) of each of the seven off switches rising from 2 to 53 mV and the channel node of each
+off segment falling from 0.882 to 0.866 V, while no other node's mean moves by more than 7 mV. DS is
+held to VSS by its pull-down, and on the upper level it alternates from one time point to the
+next by about 1 to 10 mV and is clipped near 0 V on its negative half: pure trapezoidal
+integration (ngspice's xmu 0.5) leaves a stiff mode undamped, and once the mode starts, the
+pull-down's nonlinear conduction keeps it going and rectifies it. The dummies then load the gate
+feed differently and the output rises. The same ringing sets in at code 0 after about 115 ns
+(the output 1 dB high) and at 5 ps within 100 ns, so the 5 ps "upper level" was the ringing too.
+Code 8's settled level at tt, decks by hand on the sign-off netlists, code 8 held to 330 ns:
+
+| Integration | Code 8 at tt | DS of an off switch |
+|---|---|---|
+| trapezoidal, 10 ps, after the rise | 9.16 dBm | 54 mV, ringing |
+| Gear, 20 ps | 8.06 dBm | not saved |
+| Gear, 10 ps | 8.70 dBm | not saved |
+| Gear, 5 ps | 8.81 dBm | 1.9 mV, smooth |
+| trapezoidal, xmu 0.49, 10 ps | 8.67 dBm | 1.5 mV, smooth |
+| trapezoidal, xmu 0.495, 10 ps (code_step) | 8.74 dBm | not saved |
+| trapezoidal, xmu 0.498, 10 ps (code_step) | 8.78 dBm | not saved |
+| trapezoidal, xmu 0.498, 5 ps (code_step) | 8.81 dBm | not saved |
+
+Gear damps the RF too much at 10 ps; xmu 0.498 damps the stiff mode by 0.8 % a step and reads
+within 0.03 dB of Gear at 5 ps.
+
+Fix: the whole bench, code_step and the model's transistor runs set xmu 0.498. code_step at 10
+ps then settles in 46.7 ns at tt and 76.4 ns at ss_hot; at 5 ps the tt step settles in 46.71 ns
+(code_step by hand, power cell and switches extracted, other blocks schematic). The other
+transient benches run at the top code, where no switch is off.
 
 ## Search started before the driver's bias settled
 
