@@ -48,7 +48,8 @@ TOP_AGREE_DB = 0.05
 
 # 10 ps is 42 points an RF cycle; the top level and the search share it. At 20 ps the output
 # network's tanks read 0.13 dB low at ss_cold (search decks by hand, the message of commit
-# 83d6deb).
+# 83d6deb). At 5 ps (tt, xmu 0.498) the top level read 0.035 dB and code 8 0.03 dB higher, and
+# the search stopped at its first strobe with the timestep too small in the comparator.
 STEP = 10e-12
 # The logic's XSPICE devices make ngspice lower trtol to 1 unless xtrtol is set, and the
 # search then took about three times the steps of the same run at trtol 20, at a step that

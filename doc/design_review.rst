@@ -395,4 +395,5 @@ circuits it keeps.
      - A late rise 85 to 125 ns after a code step: pure trapezoidal integration let DS of the
        off switches ring, and the output rose 0.4 dB at code 8 (1 dB at code 0).
      - The whole bench, code_step and the model's transistor runs set xmu 0.498.
-     - Decks by hand (trapezoidal, Gear at 20, 10 and 5 ps, xmu); code_step at every corner.
+     - Decks by hand (trapezoidal, Gear at 20, 10 and 5 ps, xmu); code_step in the clean-clone
+       run of 83bd822: 31.3 to 75.9 ns, met at every corner.

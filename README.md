@@ -21,14 +21,15 @@ RFIN -> drv -> gate feed -> 16 x (seg_sw -> CS segment + cascode) -> drain feed 
 
 ## Results
 
-Every figure below is from the sign-off run of `.ci/run` on a clean clone of commit 83d6deb, at
+Every figure below is from the sign-off run of `.ci/run` on a clean clone of commit 83bd822, at
 the corners of the specification, unless a row names another run. In that run the power cell
 (`pa_core`, and `pa_core_cs` for fmax) and its gate switches (`seg_sw`) are their extracted
 layouts (capacitance only), the feeds, the return strap and each segment's gate, source and
 drain paths are modelled from the drawing, the enable straps of the drawn assembly carry their
 extracted coupling, and every other block is its schematic. The benches join the die's two
 returns at one ideal ground and feed VDD from an ideal source; the package model is not yet in
-them (see the pending list). The whole bench and code_step run at a 10 ps step. `doc/datasheet.md`
+them (see the pending list). The whole bench, code_step and the model's transistor runs use a
+10 ps step and trapezoidal integration with xmu 0.498. `doc/datasheet.md`
 gives the design.
 
 | Row | Limit | tt | Worst corner | Status |
@@ -38,30 +39,25 @@ gives the design.
 | Drain efficiency at P1dB (pa_comp) | >= 20 % | 52.6 % | 32.2 % at ss_hot | met |
 | Peak Vds and Vgd of every nfet_01v8 (pa_comp) | <= 1.98 V | 1.80 V | 1.98 V at ff_hot and ff_cold | met |
 | fmax of the array over one unit (fmax) | >= 0.85 | 0.930 | tt only | met |
-| Trim error after the search (whole) | <= 2 dB | 0.33 dB | 1.39 dB at ff_cold | met |
-| Trim error with mismatch, 8 samples (whole) | <= 2 dB | 0.08 to 1.09 dB | 1.09 dB in sample 7 | met |
+| Trim error after the search (whole) | <= 2 dB | 0.32 dB | 1.38 dB at ff_cold | met |
+| Trim error with mismatch, 8 samples (whole) | <= 2 dB | 0.07 to 1.08 dB | 1.08 dB in sample 7 | met |
 | Supply power at P1dB (pa_comp) | <= 80 mW | 60.8 mW | tt only | met |
 | Stability mu, 0.1 to 20 GHz (rf_sp) | >= 1 | 1.0014 | 1.0011 at ss_hot and ss_cold | met |
 | S11, stretch (rf_sp) | <= -10 dB | -14.0 dB | -12.5 dB at ff_hot | met |
 | Ripple on the enable buffers at P1dB (pa_comp, own row) | <= 0.1 mV | 0.075 mV | 0.092 mV at ff_hot | met |
 | Current density of the drawn conductors (current_density, own row) | <= 1 | 0.50 | 0.65 at ff_cold | met |
 | Segment spread at the operating point (core_spread, own row) | <= 2 % | 0.14 % | 0.45 % at ss_hot | met |
-| Settling after the worst code step (code_step, own row) | <= 90 ns | 113.8 ns | 113.8 ns at tt; 98.2 ns at ss_cold, 41.1 ns at ff_hot, no figure at ss_hot and ff_cold; not converged at 10 ps (45.6 ns at tt at 5 ps, a run by hand on the same netlists) | not met |
+| Settling after the worst code step (code_step, own row) | <= 90 ns | 46.7 ns | 75.9 ns at ss_hot | met |
 
 The stress peaks at 1.8 and 1.98 V are the enable buffers, which hold rail nodes by
 construction, and the ripple row bounds what the rounding could hide. The model, logic and
 flow rows and the faults are judged in the same sign-off run.
 
-The settling row, met at a 20 ps step before, is not met at the 10 ps step, and it is not on
-the pending list, so the squall sign-off fails on it until the circuit is mended. At tt,
-ss_cold and ff_cold the output rises once more by 0.14 to 0.35 dB some 85 to 125 ns after a
-code step, with every probed bias and supply still and no spur in the output. Runs of the tt
-step by hand on the same netlists show that this is the simulator's: at 5 ps the output goes straight to the upper
-level and settles in 45.6 ns, while 14 and 20 ps stay on a level 0.4 dB lower (failure notes,
-"A late rise after a code step at the 10 ps step"); the step at which code_step converges is
-not yet found. At ss_hot and ff_cold that run held each code for 150 ns,
-too short for the output to settle, so the bench gave no figure; the bench now holds 200 ns
-again, which no clean-clone run has yet made at the 10 ps step.
+The settling row failed in the run of commit 83d6deb on a late rise of the output after a code
+step. That rise was pure trapezoidal integration ringing at the off switches' dummy channels,
+not the circuit (failure notes, "A late rise after a code step at the 10 ps step"); with xmu
+0.498 the row is met at every corner, and halving the step to 5 ps moved it by less than 0.1 ns
+at tt and ss_hot (code_step by hand, each code held 200 ns).
 
 `signoff run signoff/pa_core.toml` (the drawn power cell and its assembly with the switches,
 `pa_feed`: DRC, LVS, extraction, the small-signal spread of its 16 segments on the drawn
@@ -119,13 +115,15 @@ from the tt runs of the latest `signoff run`; `PLOTS_RUN` points it at another r
 
 ## Speed
 
-Measured on this project's 8-core machine: `.ci/run` on a clean clone of commit 83d6deb, with an
-empty HOME, took 127 minutes of wall time and 750 CPU-minutes, and ended with SIGNOFF FAIL for
-the squall configuration (the settling row) and PASS for the other two. That is far above the
-30 minutes and 150 CPU-minutes that CI is given (pending whole_cpu_time). The squall
-configuration's specification rows took 89 minutes of it and its planted faults 36; each
-planted fault gets an equal share of the cores, and the one aimed at the model's trim error
-runs the model bench at five corners two at a time. The whole bench dominates: five corners
-and eight mismatch samples, each a top-level run of 240 ns and a search of 765 ns at a 10 ps
-step on the extracted power cell and switches, about 32 minutes of wall time each under the
-full run's load; code_step at the same step took about 25 minutes a corner with a 150 ns hold, and about 32 with the 200 ns hold it has again (estimated from the step count).
+Measured on this project's 8-core machine: `.ci/run` on a clean clone of commit 83bd822, with an
+empty HOME, took 113 minutes of wall time and 634 CPU-minutes, and ended with SIGNOFF PASS for
+all three configurations; for its first 26 minutes three runs by hand of the whole bench and
+code_step shared the machine with it. That is far above the 30 minutes and 150 CPU-minutes that
+CI is given (pending whole_cpu_time). The squall configuration's specification rows took 78
+minutes of it and its planted faults 32; each planted fault gets an equal share of the cores,
+and the one aimed at the model's trim error runs the model bench at five corners two at a time,
+while the other six cores stand idle once the other two faults have ended. The whole bench dominates: five corners and eight
+mismatch samples, each a top-level run of 100 ns and a search of 765 ns at a 10 ps step on the
+extracted power cell and switches, 27 minutes of wall time on average (3.5 for the top level,
+24 for the search) and 31 at most under the full run's load; code_step took 16 minutes a corner
+and the model bench 14.

@@ -6,7 +6,7 @@ successive-approximation search compares the output with a target that is set at
 
 The Design and Layout sections describe the drawn power cell with its gate switches, modelled
 return and contacts and the die's split supplies; the README gives this revision's figures at
-every corner (the sign-off run of `.ci/run` on commit 83d6deb). The figures of the other
+every corner (the sign-off run of `.ci/run` on commit 83bd822). The figures of the other
 sections were taken before the switches were drawn and are kept until they are rerun. Unless a
 figure names another run, it comes from the run `signoff run signoff/squall.toml` on
 commit d131270, made the way `.ci/run` makes it, at the corner given. In that run the power

@@ -483,8 +483,10 @@ within 0.03 dB of Gear at 5 ps.
 
 Fix: the whole bench, code_step and the model's transistor runs set xmu 0.498. code_step at 10
 ps then settles in 46.7 ns at tt and 76.4 ns at ss_hot; at 5 ps the tt step settles in 46.71 ns
-(code_step by hand, power cell and switches extracted, other blocks schematic). The other
-transient benches run at the top code, where no switch is off.
+(code_step by hand, power cell and switches extracted, other blocks schematic). In the
+clean-clone sign-off run of commit 83bd822 the settling row is met at every corner, 31.3 ns at
+ff_cold to 75.9 ns at ss_hot. The other transient benches run at the top code, where no switch
+is off.
 
 ## Search started before the driver's bias settled
 
