@@ -13,7 +13,7 @@ EDGE = 200e-12
 # Code 0 is held from the operating point until code 8, the search's first trial. Its output
 # was within 0.002 dB of its level 33 ns after the start at ss_hot and 20 ns at tt (code_step
 # runs of the change that set this, 10 ps, xmu 0.498), so 80 ns stands in for the search's four
-# clocks of code 0 at a third of their cost.
+# clocks of code 0 (160 ns after the start edge at 10 ns) at half their cost.
 FIRST_TRIAL = 80e-9
 
 

@@ -452,8 +452,7 @@ tt, 590 ohm, code 8 held to 318 ns) gives:
 
 At 5 ps the output went straight to the upper level, and 20 and 14 ps stayed on the lower
 one. That run also held each code for 150 ns to save time, which left the output still moving
-at the end of a hold at ss_hot and ff_cold, so the bench gave no figure there; the hold is 200 ns
-again.
+at the end of a hold at ss_hot and ff_cold, so the bench gave no figure there.
 
 Cause: trapezoidal ringing at the off switches, not the circuit. A run of the same deck at tt
 and 10 ps that saved every node shows, across the rise, the mean of DS (the dummy capacitor's
@@ -484,9 +483,9 @@ within 0.03 dB of Gear at 5 ps.
 Fix: the whole bench, code_step and the model's transistor runs set xmu 0.498. code_step at 10
 ps then settles in 46.7 ns at tt and 76.4 ns at ss_hot; at 5 ps the tt step settles in 46.71 ns
 (code_step by hand, power cell and switches extracted, other blocks schematic). In the
-clean-clone sign-off run of commit 83bd822 the settling row is met at every corner, 31.3 ns at
-ff_cold to 75.9 ns at ss_hot. The other transient benches run at the top code, where no switch
-is off.
+clean-clone sign-off run of commit 83bd822, where code_step holds code 0 for 80 ns and each
+later code for 150 ns, the settling row is met at every corner, 31.3 ns at ff_cold to 75.9 ns at
+ss_hot. The other transient benches run at the top code, where no switch is off.
 
 ## Search started before the driver's bias settled
 
