@@ -11,9 +11,9 @@ from squall_meas import MeasurementError, power_dbm, read_plot, settling  # noqa
 
 EDGE = 200e-12
 # Code 0 is held from the operating point until code 8, the search's first trial. Its output
-# was within 0.002 dB of its level 33 ns after the start at ss_hot and 20 ns at tt (code_step
-# runs of the change that set this, 10 ps, xmu 0.498), so 80 ns stands in for the search's four
-# clocks of code 0 (160 ns after the start edge at 10 ns) at half their cost.
+# was within 0.002 dB of its level after 32.5 ns at ss_hot and after 12.5 to 27.5 ns at the other
+# corners (clean-clone sign-off run of commit 83bd822, 10 ps, xmu 0.498), so 80 ns stands in for
+# the search's four clocks of code 0 (160 ns after the start edge at 10 ns) at half their cost.
 FIRST_TRIAL = 80e-9
 
 

@@ -389,11 +389,12 @@ circuits it keeps.
      - Code 0 to 8 settled in 93.5 ns at ss_hot (10 ps, pure trapezoidal) against 90 ns: eight
        switches lift the gate feed's dc by 0.19 V, which returned through 1 kohm in 22 ns.
      - Feed resistor about 590 ohm; P1dB at ss_hot 8.15 dBm (8.44 with 1 kohm).
-     - code_step at ss_hot with xmu 0.498 by hand: 76.4 ns (88.1 ns with 1 kohm); pa_comp p1db.
+     - code_step at ss_hot with xmu 0.498 by hand (power cell and switches extracted): 76.4 ns
+       (88.1 ns with 1 kohm); pa_comp p1db.
    * - W8
      - high
      - A late rise 85 to 125 ns after a code step: pure trapezoidal integration let DS of the
        off switches ring, and the output rose 0.4 dB at code 8 (1 dB at code 0).
      - The whole bench, code_step and the model's transistor runs set xmu 0.498.
-     - Decks by hand (trapezoidal, Gear at 20, 10 and 5 ps, xmu); code_step in the clean-clone
-       run of 83bd822: 31.3 to 75.9 ns, met at every corner.
+     - Decks by hand on the sign-off netlists (trapezoidal, Gear at 20, 10 and 5 ps, xmu);
+       code_step in the clean-clone run of 83bd822: 31.3 to 75.9 ns, met at every corner.

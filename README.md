@@ -57,7 +57,7 @@ The settling row failed in the run of commit 83d6deb on a late rise of the outpu
 step. That rise was pure trapezoidal integration ringing at the off switches' dummy channels,
 not the circuit (failure notes, "A late rise after a code step at the 10 ps step"); with xmu
 0.498 the row is met at every corner, and halving the step to 5 ps moved it by less than 0.1 ns
-at tt and ss_hot (code_step by hand, each code held 200 ns).
+at tt and ss_hot (code_step by hand, each code held 200 ns, power cell and switches extracted).
 
 `signoff run signoff/pa_core.toml` (the drawn power cell and its assembly with the switches,
 `pa_feed`: DRC, LVS, extraction, the small-signal spread of its 16 segments on the drawn
@@ -122,8 +122,8 @@ code_step shared the machine with it. That is far above the 30 minutes and 150 C
 CI is given (pending whole_cpu_time). The squall configuration's specification rows took 78
 minutes of it and its planted faults 32; each planted fault gets an equal share of the cores,
 and the one aimed at the model's trim error runs the model bench at five corners two at a time,
-while the other six cores stand idle once the other two faults have ended. The whole bench dominates: five corners and eight
-mismatch samples, each a top-level run of 100 ns and a search of 765 ns at a 10 ps step on the
+while the other six cores stand idle once the other two faults have ended. The whole bench
+dominates: five corners and eight mismatch samples, each a top-level run of 100 ns and a search of 765 ns at a 10 ps step on the
 extracted power cell and switches, 27 minutes of wall time on average (3.5 for the top level,
 24 for the search) and 31 at most under the full run's load; code_step took 16 minutes a corner
 and the model bench 14.
